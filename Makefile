@@ -36,7 +36,7 @@ endef
 # in the library is removed before the stage writes its own.
 prune = rm -f $(filter-out $(LIBRARY_CELLS:%=$(BUILD)/$(1)/%.$(2)),$(wildcard $(BUILD)/$(1)/*.$(2)));
 
-.PHONY: library venv template layout lef extract verilog liberty xor test signoff check views clean
+.PHONY: library venv template layout lef extract verilog liberty xor route test signoff check views clean
 
 library: layout lef extract verilog liberty
 
@@ -67,17 +67,27 @@ extract: layout
 verilog: $(INSTALLED)
 	$(call timed,verilog,$(call prune,verilog,v) $(PY) -m zunal.verilog --out $(BUILD)/verilog $(CELLS))
 
+# The merge writes every library cell whatever CELLS says, and takes each cell's
+# area from its LEF, so the LEFs of the cells that CELLS leaves out are built here.
 liberty: lef
 	$(call timed,liberty,\
+	  $(if $(filter-out $(CELLS),$(LIBRARY_CELLS)),\
+	    $(PY) -m zunal.lef --out $(BUILD)/lef $(filter-out $(CELLS),$(LIBRARY_CELLS));) \
 	  for corner in $(CORNERS); do \
-	    $(PY) -m zunal.liberty --corner $$corner --lef-dir $(BUILD)/lef \
-	      --out $(BUILD)/lib/zunal__$$corner.lib $(CELLS); \
+	    $(PY) -m zunal.liberty fragment --corner $$corner --lef-dir $(BUILD)/lef --char $(BUILD)/char \
+	      $(CELLS); \
+	    $(PY) -m zunal.liberty merge --corner $$corner --lef-dir $(BUILD)/lef --char $(BUILD)/char \
+	      --out $(BUILD)/lib/zunal__$$corner.lib $(LIBRARY_CELLS); \
 	  done)
 
 xor: layout
 	$(call timed,xor,\
 	  $(PY) -m zunal.xor --gds $(BUILD)/gds --mag $(BUILD)/mag --work $(BUILD)/xor \
 	    --home $(TOOL_HOME) $(CELLS))
+
+# each cell in a sky130hd row of its own between kit cells, placed and routed by OpenROAD
+route: lef
+	$(call timed,route,$(PY) -m zunal.route --lef-dir $(BUILD)/lef --out $(BUILD)/route $(CELLS))
 
 # pytest covers every drawn cell whatever CELLS says
 test: $(INSTALLED)
@@ -89,8 +99,8 @@ signoff:
 check: library xor test
 	$(call timed,signoff,signoff run $(CONFIG))
 
-# The library files are copied only when every cell was built, since a partial
-# build/lib would drop the other cells from the committed Liberty.
+# The library files are copied only when each holds every library cell, since a
+# partial build/lib would drop the other cells from the committed Liberty.
 views: lef verilog liberty
 	@mkdir -p lef verilog lib
 	@for cell in $(CELLS); do \
@@ -98,12 +108,18 @@ views: lef verilog liberty
 	  cp $(BUILD)/verilog/$$cell.v verilog/; \
 	  echo "views: $$cell"; \
 	done
-	@if [ "$(sort $(CELLS))" = "$(sort $(LIBRARY_CELLS))" ]; then \
-	  cp $(LIBS) lib/; \
-	  echo "views: $(notdir $(LIBS))"; \
-	else \
-	  echo "views: lib/ is unchanged, since CELLS leaves out $(filter-out $(CELLS),$(LIBRARY_CELLS))"; \
-	fi
+	@missing=""; \
+	for file in $(LIBS); do \
+	  for cell in $(LIBRARY_CELLS); do \
+	    grep -qF "cell (\"$$cell\")" $$file 2>/dev/null || missing="$$missing $$cell in $$file"; \
+	  done; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "views: lib/ is unchanged, since the merged library lacks$$missing" >&2; \
+	  exit 1; \
+	fi; \
+	cp $(LIBS) lib/; \
+	echo "views: $(notdir $(LIBS))"
 	@for file in $(foreach cell,$(CELLS),lef/$(cell).lef verilog/$(cell).v) lib/*.lib; do \
 	  [ ! -e $$file ] || head -n 1 $$file | grep -q Generated \
 	    || { echo "views: $$file does not say that it is generated" >&2; exit 1; }; \

@@ -298,7 +298,7 @@ def test_template_gives_site_and_rails(template):
 # command line
 
 def test_command_line_writes_one_file_per_cell(tmp_path, monkeypatch):
-    monkeypatch.setattr(lef.layout, "build", lambda name, template=None: inverter(name))
+    monkeypatch.setattr(lef.layout, "build", lambda name, cell_dir=None, template=None: inverter(name))
     out = tmp_path / "lef"
     assert lef.main(["--out", str(out), "--template", str(TEMPLATE), "first_inv", "second_inv"]) == 0
 
@@ -320,7 +320,7 @@ def test_command_line_fails_on_unknown_cell(tmp_path, capsys):
 
 
 def test_command_line_fails_with_no_cells(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(lef.layout, "cell_names", lambda: [])
+    monkeypatch.setattr(lef.layout, "cell_names", lambda cell_dir=None: [])
     assert lef.main(["--out", str(tmp_path), "--template", str(TEMPLATE)]) == 1
     assert "no cells in" in capsys.readouterr().err
 

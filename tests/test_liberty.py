@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from zunal import gates, liberty
+from zunal import gates, layout, liberty
 from zunal.gates import GATES, GateError, next_state, states
 from zunal.liberty import LibertyError, build, evaluate_statetable, lef_size, read_statetable
 
@@ -117,17 +119,23 @@ def test_lef_with_two_sizes_fails(tmp_path):
 
 def test_cli_writes_the_library(lef_dir, tmp_path):
     out = tmp_path / "lib" / "zunal__ss_100C_1v60.lib"
-    assert liberty.main(["--corner", "ss_100C_1v60", "--lef-dir", str(lef_dir), "--out", str(out),
-                         "th22_1", "th23_1"]) == 0
+    char = tmp_path / "char"
+    assert liberty.main(["fragment", "--corner", "ss_100C_1v60", "--lef-dir", str(lef_dir), "--char", str(char),
+                         "th22_1"]) == 0
+    assert liberty.main(["merge", "--corner", "ss_100C_1v60", "--lef-dir", str(lef_dir), "--char", str(char),
+                         "--out", str(out), "th22_1", "th23_1"]) == 0
     text = out.read_text()
+    assert text.splitlines()[0] == liberty.FIRST_LINE
     assert 'cell ("th22_1")' in text and 'cell ("th23_1")' in text
     assert "area : 7.5072;" in text
+    assert (char / "th23_1" / "ss_100C_1v60" / "th23_1.lib").is_file()
 
 
 def test_cli_with_a_missing_lef_fails(tmp_path, capsys):
     out = tmp_path / "zunal__tt_025C_1v80.lib"
-    assert liberty.main(["--corner", "tt_025C_1v80", "--lef-dir", str(tmp_path), "--out", str(out),
-                         "th22_1"]) == 1
+    out.write_text("left by an earlier run\n")
+    assert liberty.main(["merge", "--corner", "tt_025C_1v80", "--lef-dir", str(tmp_path),
+                         "--char", str(tmp_path / "char"), "--out", str(out), "th22_1"]) == 1
     assert "cannot read" in capsys.readouterr().err
     assert not out.exists()
 
@@ -187,3 +195,126 @@ def test_gate_with_overlapping_set_and_reset_fails():
                         order=1, kit_cell="nokit", drive=1, use="")
     with pytest.raises(GateError, match="both hold"):
         liberty.cell_group(broken, 5.0)
+
+
+# fragments and their merge
+
+DRAWN = ("th22_1", "th23_1")
+CORNER = "tt_025C_1v80"
+
+
+def write_fragments(lef_dir, char, cells, corner_name=CORNER):
+    return [liberty.write_fragment(corner_name, lef_dir, char, cell) for cell in cells]
+
+
+def test_merge_equals_the_library_built_in_one_pass(lef_dir, tmp_path):
+    write_fragments(lef_dir, tmp_path / "char", DRAWN)
+    merged = liberty.merge(CORNER, lef_dir, tmp_path / "char", DRAWN, build_missing=False)
+    assert merged == liberty.FIRST_LINE + "\n" + build(CORNER, lef_dir, DRAWN)
+
+
+def test_merge_of_two_fragments_in_both_orders_is_the_same_file(lef_dir, tmp_path):
+    forward, backward = tmp_path / "forward", tmp_path / "backward"
+    write_fragments(lef_dir, forward, DRAWN)
+    write_fragments(lef_dir, backward, DRAWN[::-1])
+    first = liberty.merge(CORNER, lef_dir, forward, DRAWN, build_missing=False)
+    second = liberty.merge(CORNER, lef_dir, backward, DRAWN[::-1], build_missing=False)
+    assert first == second
+    assert first.index('cell ("th22_1")') < first.index('cell ("th23_1")')
+
+
+def test_merge_writes_a_missing_fragment(lef_dir, tmp_path):
+    char = tmp_path / "char"
+    write_fragments(lef_dir, char, ["th22_1"])
+    written = []
+    merged = liberty.merge(CORNER, lef_dir, char, DRAWN, report=written.append)
+    assert written == [liberty.fragment_path(char, "th23_1", CORNER)]
+    assert merged == liberty.FIRST_LINE + "\n" + build(CORNER, lef_dir, DRAWN)
+
+
+def test_missing_fragment_fails(lef_dir, tmp_path):
+    char = tmp_path / "char"
+    write_fragments(lef_dir, char, ["th22_1"])
+    missing = liberty.fragment_path(char, "th23_1", CORNER)
+    with pytest.raises(LibertyError, match=f"missing fragment: cannot read {missing}"):
+        liberty.merge(CORNER, lef_dir, char, DRAWN, build_missing=False)
+
+
+def test_fragment_that_cannot_be_written_fails_the_merge(lef_dir, tmp_path, capsys):
+    char = tmp_path / "char"
+    write_fragments(lef_dir, char, ["th22_1"])
+    (lef_dir / "th23_1.lef").unlink()
+    out = tmp_path / "lib" / f"zunal__{CORNER}.lib"
+    assert liberty.main(["merge", "--corner", CORNER, "--lef-dir", str(lef_dir), "--char", str(char),
+                         "--out", str(out), *DRAWN]) == 1
+    assert f"cannot read {lef_dir / 'th23_1.lef'}" in capsys.readouterr().err
+    assert not out.exists()
+    assert not liberty.fragment_path(char, "th23_1", CORNER).exists()
+
+
+def test_cell_named_twice_fails(lef_dir, tmp_path):
+    with pytest.raises(LibertyError, match="th22_1 named more than once"):
+        liberty.merge(CORNER, lef_dir, tmp_path, ["th22_1", "th23_1", "th22_1"])
+
+
+def test_merge_of_no_cells_fails(lef_dir, tmp_path):
+    with pytest.raises(LibertyError, match="no cells"):
+        liberty.merge(CORNER, lef_dir, tmp_path, [])
+
+
+def garble_lines(change):
+    def edit(text):
+        return "\n".join(change(text.split("\n")[:-1])) + "\n"
+    return edit
+
+
+@pytest.mark.parametrize("edit, line, message", [
+    (lambda text: "", 1, "the first line is not"),
+    (lambda text: text.replace("tt_025C_1v80", "ss_100C_1v60", 1), 1, "the first line is not"),
+    (lambda text: text.replace('cell ("th23_1")', 'cell ("th22_1")'), 2, "the group does not open with"),
+    (lambda text: text.replace("area : 7.5072;", "area : 7.5073;"), 3, "reads 'area : 7.5073;'"),
+    (lambda text: text.replace("        area : 7.5072;\n", ""), 3, "reads 'pg_pin"),
+    (lambda text: text.rstrip("\n"), 60, "the fragment does not end in a newline"),
+    (garble_lines(lambda lines: lines[:-1]), 59, "the group of th23_1 is not closed"),
+    (garble_lines(lambda lines: lines[:10] + ["timing garbage"] + lines[10:]), 11, "cannot read 'timing garbage'"),
+    (garble_lines(lambda lines: lines[:10] + ["        capacitance 0.002;"] + lines[10:]), 11, "cannot read"),
+    (garble_lines(lambda lines: lines + ["    cell (\"th22_1\") {", "    }"]), 61, "text after the group of th23_1"),
+])
+def test_garbled_fragment_fails(lef_dir, tmp_path, edit, line, message):
+    char = tmp_path / "char"
+    write_fragments(lef_dir, char, DRAWN)
+    path = liberty.fragment_path(char, "th23_1", CORNER)
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(LibertyError, match=re.escape(f"{path}:{line}: ") + re.escape(message)):
+        liberty.merge(CORNER, lef_dir, char, DRAWN)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('pin ("B")', 'pin ("D")'), "pins are A D C IQ Z, not A B C IQ Z"),
+    (lambda text: text.replace('pg_pin ("VNB")', 'pg_pin ("VSUB")'), "supply pins are VGND VSUB VPB VPWR"),
+    (lambda text: text.replace("H L L : - : N", "H L L : - : H"), "disagrees with the gate table at A=1 B=0 C=0"),
+    (lambda text: text.replace('"A B C", "IQ"', '"A C B", "IQ"'), "statetable inputs are A C B"),
+])
+def test_fragment_that_disagrees_with_the_gate_table_fails(lef_dir, tmp_path, edit, message):
+    char = tmp_path / "char"
+    write_fragments(lef_dir, char, DRAWN)
+    path = liberty.fragment_path(char, "th23_1", CORNER)
+    text = path.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
+    with pytest.raises(LibertyError, match=re.escape(f"{path}: ") + ".*" + re.escape(message)):
+        liberty.merge(CORNER, lef_dir, char, DRAWN)
+
+
+def test_fragment_older_than_its_lef_fails(lef_dir, tmp_path):
+    char = tmp_path / "char"
+    write_fragments(lef_dir, char, DRAWN)
+    (lef_dir / "th23_1.lef").write_text(lef("th23_1", "3.22 BY 2.720"))
+    with pytest.raises(LibertyError, match="reads 'area : 7.5072;', where the LEF of th23_1 gives 'area : 8.7584;'"):
+        liberty.merge(CORNER, lef_dir, char, DRAWN)
+
+
+def test_fragment_of_a_cell_without_its_cdl_fails(lef_dir, tmp_path):
+    with pytest.raises(layout.LayoutError, match="cannot read"):
+        liberty.write_fragment(CORNER, lef_dir, tmp_path / "char", "th34w2_1")
+    assert not liberty.fragment_path(tmp_path / "char", "th34w2_1", CORNER).exists()

@@ -288,16 +288,41 @@ class Schematic:
 
 
 NUMBER = r"[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
+DEVICE_FIELDS = 5
 
 
-def _parameters(fields, where):
+def _device(fields, where):
+    name = fields[0]
+    count = next((i for i, field in enumerate(fields) if "=" in field), len(fields))
+    positional, settings = fields[1:count], fields[count:]
+    if len(positional) < DEVICE_FIELDS:
+        if positional and positional[-1] in MIN_WIDTH:
+            found = f"{len(positional) - 1} of the 4 terminals"
+        else:
+            found = f"{len(positional)} fields and no model"
+        raise GateError(f"{where}: too few fields: device {name} has {found} before its parameters, "
+                        f"and a device needs d g s b model W= L=")
+    if len(positional) > DEVICE_FIELDS:
+        raise GateError(f"{where}: too many fields: device {name} has {len(positional)} before its "
+                        f"parameters, and a device needs d g s b model W= L=")
+
     parameters = {}
-    for field in fields:
-        match = re.fullmatch(r"(\w+)=(" + NUMBER + r")", field)
-        if not match:
-            raise GateError(f"{where}: cannot read parameter {field!r}")
-        parameters[match.group(1).upper()] = float(match.group(2))
-    return parameters
+    for field in settings:
+        key, equals, value = field.partition("=")
+        if not equals:
+            raise GateError(f"{where}: cannot read {field!r} after the parameters of device {name}")
+        if not re.fullmatch(r"\w+", key):
+            raise GateError(f"{where}: cannot read parameter {field!r} of device {name}")
+        if not re.fullmatch(NUMBER, value):
+            raise GateError(f"{where}: parameter {field!r} of device {name}: {value!r} is not a number")
+        parameters[key.upper()] = float(value)
+
+    model = positional[4]
+    if model not in MIN_WIDTH:
+        raise GateError(f"{where}: model {model} is neither {NFET} nor {PFET}")
+    if "W" not in parameters or "L" not in parameters:
+        raise GateError(f"{where}: device {name} lacks W or L; a device needs d g s b model W= L=")
+    return Device(name, *positional[:4], model, parameters["W"], parameters["L"])
 
 
 def read_cdl(path, cell=None):
@@ -320,6 +345,7 @@ def read_cdl(path, cell=None):
 
     name = None
     ports = None
+    opened = None
     devices = []
     ended = False
     for number, line in lines:
@@ -333,7 +359,7 @@ def read_cdl(path, cell=None):
                 raise GateError(f"{where}: a second .SUBCKT in one cell file")
             if len(fields) < 3:
                 raise GateError(f"{where}: .SUBCKT without ports")
-            name, ports = fields[1], tuple(fields[2:])
+            name, ports, opened = fields[1], tuple(fields[2:]), number
         elif keyword == ".ENDS":
             if name is None:
                 raise GateError(f"{where}: .ENDS before .SUBCKT")
@@ -341,22 +367,15 @@ def read_cdl(path, cell=None):
         elif keyword.startswith("M"):
             if name is None or ended:
                 raise GateError(f"{where}: device outside the subcircuit")
-            if len(fields) < 8:
-                raise GateError(f"{where}: a device needs d g s b model W= L=")
-            parameters = _parameters(fields[6:], where)
-            model = fields[5]
-            if model not in MIN_WIDTH:
-                raise GateError(f"{where}: model {model} is neither {NFET} nor {PFET}")
-            if "W" not in parameters or "L" not in parameters:
-                raise GateError(f"{where}: device {fields[0]} lacks W or L")
-            devices.append(Device(fields[0], *fields[1:5], model, parameters["W"], parameters["L"]))
+            devices.append(_device(fields, where))
         else:
-            raise GateError(f"{where}: cannot read {line!r}")
+            raise GateError(f"{where}: cannot read {line!r}, which is no .SUBCKT, .ENDS, "
+                            f"comment or M device line")
 
     if name is None:
         raise GateError(f"{path}: no .SUBCKT")
     if not ended:
-        raise GateError(f"{path}: no .ENDS")
+        raise GateError(f"{path}:{opened}: no .ENDS closes the .SUBCKT {name} of this line")
     if cell is not None and name != cell:
         raise GateError(f"{path}: subcircuit is {name}, not {cell}")
     if len({device.name.upper() for device in devices}) != len(devices):

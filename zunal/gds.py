@@ -176,6 +176,8 @@ def main(arguments=None, writer=write, program="gds"):
             path = writer(layout.build(name, cell_dir=options.source), options.out)
         except (layout.LayoutError, GeometryError, RuleError, WriterError) as error:
             print(f"{program}: {name}: {error}", file=sys.stderr)
+            # a view left by an earlier run would stand in for the one that failed
+            (options.out / f"{name}.{program}").unlink(missing_ok=True)
             failed += 1
             continue
         print(path)

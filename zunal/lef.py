@@ -281,19 +281,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zunal.lef", description="Write one LEF file for each cell.")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="folder for CELL.lef")
     parser.add_argument("--template", type=Path, default=layout.TEMPLATE, help="template table")
+    parser.add_argument("--source", type=Path, default=layout.CELL_DIR, help="folder of cell sources")
     parser.add_argument("cells", nargs="*", help="cells to write (default: every cell)")
     arguments = parser.parse_args(argv)
 
+    name = None
     try:
         template = read_template(arguments.template)
-        names = arguments.cells or layout.cell_names()
+        names = arguments.cells or layout.cell_names(arguments.source)
         if not names:
-            raise LefError(f"no cells in {layout.CELL_DIR}")
+            raise LefError(f"no cells in {arguments.source}")
         for name in names:
-            path = write(layout.build(name, template=template.table), arguments.out, template)
+            cell = layout.build(name, cell_dir=arguments.source, template=template.table)
+            path = write(cell, arguments.out, template)
             print(f"wrote {path}")
     except (LefError, layout.LayoutError, GeometryError, RuleError) as error:
         print(f"lef: {error}", file=sys.stderr)
+        # a view left by an earlier run would stand in for the one that failed
+        if name is not None:
+            (arguments.out / f"{name}.lef").unlink(missing_ok=True)
         return 1
     return 0
 

@@ -29,12 +29,15 @@ docs/layout.md describes how the cells are drawn and routed, and docs/sizing.md 
 
 Each cell's folder cells/CELL/ contains the hand-written CDL schematic and the Python source of its layout. Every other view is generated. The LEF, Verilog and Liberty views are also committed, and `make views` copies them from build/ after a change.
 
+Every stage that draws or writes a view of a cell (gds, mag, lef, verilog and liberty) first reads the cell's CDL and checks it against the gate table in zunal/gates.py. A fault stops the stage with a non-zero exit and one message that names the file, the line and the reason, and the stage removes any view of that cell left in its output folder by an earlier run.
+
 | view | built | committed |
 |---|---|---|
 | layout | build/gds/CELL.gds, build/mag/CELL.mag | none |
 | extracted netlist | build/extracted/CELL.spice | none |
 | LEF | build/lef/CELL.lef | lef/CELL.lef |
 | Verilog | build/verilog/CELL.v | verilog/CELL.v |
+| Liberty fragment | build/char/CELL/CORNER/CELL.lib | none |
 | Liberty | build/lib/zunal__CORNER.lib | lib/zunal__CORNER.lib |
 | template table | templates/sky130_fd_sc_hd.toml | the same file |
 
@@ -74,7 +77,7 @@ Every target that works on cells takes CELLS, for example `make layout CELLS=th2
 | lef | writes build/lef |
 | extract | writes build/extracted/CELL.spice with `signoff extract` |
 | verilog | writes build/verilog |
-| liberty | writes build/lib/zunal__CORNER.lib for both corners |
+| liberty | writes the Liberty fragments of CELLS and merges those of every library cell into build/lib/zunal__CORNER.lib for both corners |
 | xor | compares the GDS that Magic writes from each .mag with the gdstk GDS |
 | test | runs pytest over every drawn cell |
 | signoff | runs `signoff run signoff/zunal.toml` |
@@ -82,7 +85,9 @@ Every target that works on cells takes CELLS, for example `make layout CELLS=th2
 | views | copies the built LEF, Verilog and Liberty into lef/, verilog/ and lib/ |
 | clean | removes build/ |
 
-The template table is rebuilt only by `make template`, and a test regenerates it and compares it with the committed file. `make views` copies the Liberty files only when CELLS holds every cell of the library, since a Liberty file built for fewer cells would drop the others. The `signoff` stage always judges every cell of signoff/zunal.toml.
+The template table is rebuilt only by `make template`, and a test regenerates it and compares it with the committed file. The `signoff` stage always judges every cell of signoff/zunal.toml.
+
+The liberty stage writes one fragment for each cell of CELLS and each corner, and then merges the fragments of every cell in LIBRARY_CELLS, in order of name, into build/lib/zunal__CORNER.lib. It builds the LEF of each library cell that CELLS leaves out, since the area comes from the LEF, and writes any fragment that is missing. The merge fails on a fragment that it cannot read, that is garbled, whose area differs from the LEF, or whose pins or statetable differ from the gate table, and it then removes the merged file. `make views` copies the Liberty files whenever each holds every library cell.
 
 ## Sign-off
 
