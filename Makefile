@@ -96,7 +96,9 @@ test: $(INSTALLED)
 signoff:
 	$(call timed,signoff,signoff run $(CONFIG))
 
-check: library xor test
+# signoff judges every cell, so check builds the whole library whatever CELLS says
+check: $(INSTALLED)
+	$(MAKE) --no-print-directory library xor route test CELLS="$(LIBRARY_CELLS)"
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # The library files are copied only when each holds every library cell, since a

@@ -1,6 +1,11 @@
+import klayout.db as kdb
 import pytest
 
+from zunal import channel, layout
 from zunal.channel import LI, M1, Channel, Net, RoutingError, Terminal, route
+
+LAYERS = {channel.LI: "locali", channel.M1: "metal1"}
+TH23 = layout.build("th23_1")
 
 
 def connected(net, channel):
@@ -125,3 +130,61 @@ def test_net_cannot_pass_through_another_nets_gate_column():
     nets = [Net("a", [Terminal("n", 0), Terminal("p", 2)]), Net("g", [Terminal("gate", 1)])]
     with pytest.raises(RoutingError, match="net a cannot reach all its terminals"):
         route(channel, nets)
+
+
+# li, met1 and poly, joined at their cuts
+class Pieces:
+    def __init__(self, cell):
+        self.polygons = []
+        for layer in ("locali", "metal1", "poly"):
+            region = kdb.Region([kdb.Box(r.x0, r.y0, r.x1, r.y1) for r in cell.shapes[layer]]).merged()
+            self.polygons += [(layer, polygon) for polygon in region.each()]
+        self.parent = list(range(len(self.polygons)))
+        for cut, pair in (("viali", ("locali", "metal1")), ("polycont", ("locali", "poly"))):
+            for r in cell.shapes[cut]:
+                ends = [self.find(self.at(layer, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)) for layer in pair]
+                self.parent[ends[0]] = ends[1]
+
+    def at(self, layer, x, y):
+        hits = [i for i, (name, polygon) in enumerate(self.polygons)
+                if name == layer and polygon.inside(kdb.Point(x, y))]
+        assert len(hits) == 1, f"{layer} at {x} {y}"
+        return hits[0]
+
+    def find(self, index):
+        while self.parent[index] != index:
+            index = self.parent[index]
+        return index
+
+    def piece(self, layer, x, y):
+        return self.find(self.at(layer, x, y))
+
+
+def test_each_routing_net_is_one_piece_of_its_own():
+    cell = TH23
+    pieces = Pieces(cell)
+    xs, levels = cell.routing["xs"], cell.routing["levels"]
+    found = {}
+    for net in cell.routing["nets"]:
+        points = [(LAYERS[layer], xs[i], levels[k]) for layer, i, k in net.nodes]
+        points += [("poly", xs[i], levels[k]) for i, k in net.contacts]
+        points += [("poly", xs[t.x], levels[0]) for t in net.terminals if t.kind == "gate"]
+        found[net.name] = {pieces.piece(*point) for point in points}
+    for rail in ("VGND", "VPWR"):
+        label = next(label for label in cell.labels if label.text == rail)
+        found[rail] = {pieces.piece("metal1", label.rect.x0, label.rect.y0)}
+    assert set(found) == {net.name for net in cell.routing["nets"]} | {"VGND", "VPWR"}
+    assert all(len(piece) == 1 for piece in found.values())
+    assert len(set.union(*found.values())) == len(found)
+
+
+def test_every_pin_has_a_node_clear_of_other_met1():
+    cell = TH23
+    nets = cell.routing["nets"]
+    met1 = {(i, k): net.name for net in nets for layer, i, k in net.nodes if layer == channel.M1}
+    for net in nets:
+        if not any(label.text == net.name and label.is_port for label in cell.labels):
+            continue
+        clear = [(i, k) for layer, i, k in net.nodes if layer == channel.LI
+                 and all(met1.get((i + di, k + dk), net.name) == net.name for di in (-1, 0, 1) for dk in (-1, 0, 1))]
+        assert clear, net.name

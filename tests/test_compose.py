@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from zunal import channel, compose, layout
+from zunal import compose, layout, wiring
 from zunal import rules as rule_table
 from zunal.geometry import GeometryError, boolean, um
 
@@ -9,12 +9,13 @@ RULES = rule_table.load()
 TEMPLATE = layout.load_template()
 TH22 = layout.source("th22_1")
 PINS = {"A": "input", "B": "input", "Z": "output"}
-LAYERS = {channel.LI: "locali", channel.M1: "metal1"}
+SITES = {"th22_1": 8, "th23_1": 13}
 
 
-def th22(sites=8, n_row=TH22.N_ROW, p_row=TH22.P_ROW, extra=0, spares=None):
-    return compose.compose("th22_1", sites, RULES, TEMPLATE, TH22.GATES, n_row, p_row, 420, 420, PINS,
-                           extra=extra, spares=spares)
+def th22(sites=8, n_row=None, p_row=None):
+    n_row = TH22.row(TH22.N_NETS) if n_row is None else n_row
+    p_row = TH22.row(TH22.P_NETS) if p_row is None else p_row
+    return compose.compose("th22_1", sites, RULES, TEMPLATE, TH22.GATES, n_row, p_row, PINS)
 
 
 @pytest.fixture(scope="module", params=layout.cell_names())
@@ -22,17 +23,35 @@ def cell(request):
     return layout.build(request.param)
 
 
-# li, met1 and poly, joined at their cuts
+# cells drawn by this composer, whose routing holds the wiring grid
+@pytest.fixture(scope="module", params=[name for name in layout.cell_names()
+                                        if "grid" in layout.build(name).routing])
+def composed(request):
+    return layout.build(request.param)
+
+
+# conductors joined at their cuts, as Magic extracts them
 class Pieces:
+    JOINS = {"viali": ("locali", "metal1"), "polycont": ("locali", "poly"),
+             "ndiffc": ("locali", "ndiff"), "pdiffc": ("locali", "pdiff")}
+
     def __init__(self, cell):
         self.polygons = []
-        for layer in ("locali", "metal1", "poly"):
-            region = kdb.Region([kdb.Box(r.x0, r.y0, r.x1, r.y1) for r in cell.shapes[layer]]).merged()
+        for layer in ("locali", "metal1", "poly", "ndiff", "pdiff"):
+            shapes = list(cell.shapes.get(layer, []))
+            if layer in ("ndiff", "pdiff"):
+                shapes += cell.shapes.get(layer[0] + "diffc", [])
+            if layer == "locali":
+                shapes += [r for cut in self.JOINS for r in cell.shapes.get(cut, [])]
+            if layer == "poly":
+                shapes += cell.shapes.get("polycont", [])
+            region = kdb.Region([kdb.Box(r.x0, r.y0, r.x1, r.y1) for r in shapes]).merged()
             self.polygons += [(layer, polygon) for polygon in region.each()]
         self.parent = list(range(len(self.polygons)))
-        for cut, pair in (("viali", ("locali", "metal1")), ("polycont", ("locali", "poly"))):
-            for r in cell.shapes[cut]:
-                ends = [self.find(self.at(layer, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)) for layer in pair]
+        for cut, pair in self.JOINS.items():
+            for r in cell.shapes.get(cut, []):
+                x, y = (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2
+                ends = [self.find(self.at(layer, x, y)) for layer in pair]
                 self.parent[ends[0]] = ends[1]
 
     def at(self, layer, x, y):
@@ -57,56 +76,45 @@ def test_labels_sit_on_their_layers(cell):
         assert boolean([label.rect], cell.drawn(label.layer), "not") == [], label.text
 
 
-def test_each_routing_net_is_one_piece_of_its_own(cell):
+def test_each_net_is_one_piece_of_its_own(composed):
+    cell = composed
     pieces = Pieces(cell)
-    xs, levels = cell.routing["xs"], cell.routing["levels"]
+    grid = cell.routing["grid"]
     found = {}
-    for net in cell.routing["nets"]:
-        points = [(LAYERS[layer], xs[i], levels[k]) for layer, i, k in net.nodes]
-        points += [("poly", xs[i], levels[k]) for i, k in net.contacts]
-        points += [("poly", xs[t.x], levels[0]) for t in net.terminals if t.kind == "gate"]
-        found[net.name] = {pieces.piece(*point) for point in points}
+    for (kind, i), (net, rect) in grid.contacts.items():
+        found.setdefault(net, set()).add(pieces.piece("locali", (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2))
+    for j, (x, net) in grid.columns.items():
+        found.setdefault(net, set()).add(pieces.piece("poly", x, grid.levels[0]))
     for rail in ("VGND", "VPWR"):
         label = next(label for label in cell.labels if label.text == rail)
         found[rail] = {pieces.piece("metal1", label.rect.x0, label.rect.y0)}
-    assert set(found) == {net.name for net in cell.routing["nets"]} | {"VGND", "VPWR"}
-    assert all(len(piece) == 1 for piece in found.values())
+    assert all(len(piece) == 1 for piece in found.values()), found
     assert len(set.union(*found.values())) == len(found)
 
 
-def test_every_pin_has_a_node_clear_of_other_met1(cell):
-    nets = cell.routing["nets"]
-    met1 = {(i, k): net.name for net in nets for layer, i, k in net.nodes if layer == channel.M1}
-    for net in nets:
-        if not any(label.text == net.name and label.is_port for label in cell.labels):
+def test_every_pin_has_a_spot_for_an_mcon_clear_of_other_met1(composed):
+    cell = composed
+    grid = cell.routing["grid"]
+    held = {key: net.name for net in cell.routing["nets"] for key in net.resources}
+    for net in cell.routing["nets"]:
+        if not net.pin:
             continue
-        clear = [(i, k) for layer, i, k in net.nodes if layer == channel.LI
-                 and all(met1.get((i + di, k + dk), net.name) == net.name for di in (-1, 0, 1) for dk in (-1, 0, 1))]
+        spots = [key for key in net.resources if key[0] == wiring.LI and len(key) == 3]
+        clear = [key for key in spots if ("via",) + key[1:] in grid.resources
+                 and not any(held.get(other, net.name) != net.name for other in grid.conflicts[("via",) + key[1:]]
+                             if any(layer in (wiring.M1, wiring.MCON) for layer, _ in grid.resources[other].shapes))]
         assert clear, net.name
 
 
-def test_width_is_eight_sites():
-    assert layout.build("th22_1").width == 8 * um(TEMPLATE["site"]["width"])
+def test_width_is_the_sources_site_count(cell):
+    assert cell.width == SITES[cell.name] * um(TEMPLATE["site"]["width"])
 
 
-def test_spares_lengthen_their_region_by_half_a_pitch():
-    plain, spared = th22(sites=9), th22(sites=9, spares={2: 1})
-    grown = max(r.x1 for r in spared.shapes["ndiff"]) - max(r.x1 for r in plain.shapes["ndiff"])
-    pitch = 170 + 2 * RULES["li.5"] + RULES["li.3"]
-    assert grown == pitch // 2
-    assert len(spared.routing["xs"]) == len(plain.routing["xs"]) + 1
-
-
-@pytest.mark.parametrize("index", [0, len(TH22.N_ROW) - 1])
-def test_spares_on_an_end_region_fail(index):
-    with pytest.raises(GeometryError, match="cannot take spare positions"):
-        th22(spares={index: 1})
-
-
-@pytest.mark.parametrize("n_row, p_row", [(TH22.N_ROW[:-1], TH22.P_ROW), (TH22.N_ROW, TH22.P_ROW[:-1])])
-def test_rows_of_different_length_fail(n_row, p_row):
+@pytest.mark.parametrize("short", ["n", "p"])
+def test_rows_of_different_length_fail(short):
+    n_row, p_row = TH22.row(TH22.N_NETS), TH22.row(TH22.P_NETS)
     with pytest.raises(GeometryError, match="each row needs one region more"):
-        th22(n_row=n_row, p_row=p_row)
+        th22(n_row=n_row[:-1] if short == "n" else n_row, p_row=p_row[:-1] if short == "p" else p_row)
 
 
 def test_diffusion_past_the_cell_fails():
@@ -114,10 +122,16 @@ def test_diffusion_past_the_cell_fails():
         th22(sites=7)
 
 
-def test_diffusion_at_the_cell_limit_passes():
-    margin = RULES["difftap.3"] // 2
-    slack = th22().width - margin - max(r.x1 for r in th22().shapes["ndiff"])
-    drawn = th22(extra=slack)
-    assert max(r.x1 for r in drawn.shapes["ndiff"]) == drawn.width - margin
-    with pytest.raises(GeometryError, match=f"past {drawn.width - margin}"):
-        th22(extra=slack + 5)
+def test_levels_clear_both_ties_and_hold_poly_contacts_between():
+    found, contacts = compose.levels(RULES, 235, 2485, 420, 420)
+    assert found == [660, 1000, 1340, 1680, 2020]
+    assert contacts == (1, 2, 3)
+    cut = RULES["licon.1"]
+    assert found[-1] + wiring.HALF + RULES["li.3"] == 2485 - RULES["licon.5a"] - cut
+    assert found[contacts[0]] - cut // 2 >= 235 + 420 + RULES["licon.14"]
+    assert found[contacts[-1]] + cut // 2 <= 2485 - 420 - RULES["licon.9"] - RULES["psd.5a"]
+
+
+def test_wider_devices_leave_fewer_poly_contact_levels():
+    _, contacts = compose.levels(RULES, 235, 2485, 420, 650)
+    assert contacts == (1, 2)

@@ -192,7 +192,7 @@ def test_mirrored_pull_up_of_th23_is_not_its_complement(tmp_path):
 
 def test_output_stage_must_invert(tmp_path):
     path = rewrite(tmp_path, "th22_1",
-                   lambda lines: [line.replace("MN6 VGND ZN Z", "MN6 VGND Z ZN") for line in lines])
+                   lambda lines: [line.replace("MN1 Z ZN VGND", "MN1 ZN Z VGND") for line in lines])
     with pytest.raises(GateError, match="output stage"):
         check_schematic("th22_1", path)
 

@@ -63,7 +63,7 @@ def test_missing_hold_device_is_caught(tmp_path):
     path = tmp_path / "th22_1.cdl"
     # drop both nfets gated by Z, which leaves A B as the only pull-down
     path.write_text("".join(line for line in source.read_text().splitlines(keepends=True)
-                            if not line.startswith(("MN1 ", "MN5 "))))
+                            if not line.startswith(("MN2 ", "MN6 "))))
     target = GATES["th22_1"]
     holds = [(values, stored) for stored in (0, 1) for values in sizing.hold_states(target)]
     result = sizing.measure(read_cdl(path), target.inputs, corner("ss_100C_1v60"), tmp_path / "run",
@@ -176,10 +176,10 @@ def test_candidate_widths_by_role():
     schematic = read_cdl(ROOT / "cells" / "th22_1" / "th22_1.cdl")
     candidate = sizing.Candidate("trial", 0.5, 0.6, 0.7, 0.8)
     widths = {device.name: candidate.width(device) for device in schematic.devices}
-    assert (widths["MN1"], widths["MP1"], widths["MN6"], widths["MP6"]) == (0.5, 0.6, 0.7, 0.8)
+    assert (widths["MN6"], widths["MP6"], widths["MN1"], widths["MP1"]) == (0.5, 0.6, 0.7, 0.8)
     text, _ = sizing.spice_subckt(schematic, candidate)
     assert text.splitlines()[0] == ".subckt th22_1 A B VGND VNB VPB VPWR Z ZN"
-    assert "XMP6 VPWR ZN Z VPB sky130_fd_pr__pfet_01v8_hvt W=0.8 L=0.15" in text
+    assert "XMP1 Z ZN VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.8 L=0.15" in text
 
 
 def test_committed_cdl_is_drawn_at_a_candidate():

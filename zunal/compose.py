@@ -1,11 +1,17 @@
 import klayout.db as kdb
 
-from zunal import channel, frame, stack
+from zunal import frame, stack, wiring
 from zunal.geometry import Cell, GeometryError, Polygon, Rect
 from zunal.stack import Diff, Gate
 
 RAILS = ("VGND", "VPWR")
 CUT = 170
+COSTS = {"li": 1.0, "met1": 6.0, "via": 12.0, "pc": 3.0, "bridge": 2.0}
+LAYERS = {wiring.LI: "locali", wiring.M1: "metal1", wiring.POLY: "poly", wiring.PC: "polycont", wiring.MCON: "viali"}
+
+
+def _regions(row):
+    return [Diff(r) if isinstance(r, str) else r for r in row]
 
 
 def _lengths(rules, n_regions, p_regions):
@@ -29,28 +35,47 @@ def _lengths(rules, n_regions, p_regions):
     return lengths
 
 
-def _close(rects, gap):
-    # fill notches narrower than the spacing rule inside one net's wiring
-    region = kdb.Region()
-    for r in rects:
-        region.insert(kdb.Box(r.x0, r.y0, r.x1, r.y1))
+def _fill(rects, gap):
+    # material that closes notches narrower than the spacing rule within one net
+    if not rects:
+        return []
+    region = kdb.Region([kdb.Box(r.x0, r.y0, r.x1, r.y1) for r in rects]).merged()
     half = gap // 2
-    region = region.merged().sized(half).sized(-half)
-    out = []
-    for polygon in region.each():
+    closed = region.sized(half).sized(-half)
+    extra = []
+    for polygon in (closed - region).merged().each():
         points = [(point.x, point.y) for point in polygon.each_point_hull()]
-        out += Polygon(points).rects()
-    return out
+        extra += Polygon(points).rects()
+    return extra
 
 
-def _regions(row):
-    return [Diff(r) if isinstance(r, str) else r for r in row]
+def levels(rules, n_edge, p_edge, n_width, p_width):
+    # li levels down from just below the power ties to just above the ground
+    # ties; the outer two pass only where no tie is near
+    cut = rules["licon.1"]
+    space = rules["li.3"]
+    pitch = rules["li.1"] + space
+    n_tie_top = n_edge + rules["licon.5a"] + cut
+    p_tie_bottom = p_edge - rules["licon.5a"] - cut
+    found = []
+    y = p_tie_bottom - space - wiring.HALF
+    while y - wiring.HALF >= n_tie_top:
+        found.append(y)
+        y -= pitch
+    found.reverse()
+    low = n_edge + n_width + rules["licon.14"] + cut // 2
+    high = p_edge - p_width - rules["licon.9"] - rules["psd.5a"] - cut // 2
+    contacts = tuple(k for k, y in enumerate(found) if low <= y <= high)
+    return found, contacts
 
 
 # A threshold gate from its gate columns and the regions of its two rows, one
-# region more than there are columns, with the channel between the rows routed.
-def compose(name, sites, rules, template, gates, n_row, p_row, n_width, p_width, pins, pitch=None,
-            layers=(channel.LI, channel.M1), extra=0, spares=None):
+# region more than there are columns. Signal contacts sit at the channel edge of
+# their strip and rail contacts at the rail edge, and the nets are routed by
+# zunal/wiring.py on li between the rows, with poly contacts on the gate
+# columns and met1 where li cannot pass.
+def compose(name, sites, rules, template, gates, n_row, p_row, pins, n_width=420, p_width=420,
+            costs=COSTS, rounds=80):
     if len(n_row) != len(gates) + 1 or len(p_row) != len(gates) + 1:
         raise GeometryError("each row needs one region more than there are gate columns")
     cell = Cell(name, sites * 460, 2720)
@@ -61,176 +86,166 @@ def compose(name, sites, rules, template, gates, n_row, p_row, n_width, p_width,
     n_regions, p_regions = _regions(n_row), _regions(p_row)
     lengths = _lengths(rules, n_regions, p_regions)
 
-    # contacts two positions apart both carry li reaching past the cut sideways
-    least = CUT + 2 * rules["li.5"] + rules["li.3"]
-    pitch = max(pitch or 0, least)
-    lengths = [max(length, pitch - rules["poly.1a"]) if 0 < i < len(lengths) - 1 else length for i, length in enumerate(lengths)]
-    half = (pitch - rules["poly.1a"]) // 2
-    end = max(lengths[0], lengths[-1], half + CUT // 2 + rules["licon.5c"])
-    lengths[0] = lengths[-1] = end
-    offsets = {0: end - half - CUT // 2, len(lengths) - 1: half - CUT // 2}
-
-    # A spare is one more grid position after the contact of an inner region,
-    # which lengthens the region by half a pitch and gives the channel room.
-    spares = spares or {}
-    for index, count in spares.items():
-        if not 0 < index < len(lengths) - 1:
-            raise GeometryError(f"{name}: region {index} cannot take spare positions")
-        lengths[index] += count * (pitch // 2)
-        offsets[index] = half - CUT // 2
-
-    def sticks(regions, widths):
+    def sticks(regions):
         out = []
         for index, region in enumerate(regions):
-            out.append(Diff(region.net, region.contact, lengths[index], offsets.get(index, region.place)))
+            out.append(Diff(region.net, region.contact, lengths[index], region.place))
             if index < len(gates):
-                out.append(Gate(gates[index], widths[index] if isinstance(widths, (list, tuple)) else widths))
+                width = n_width if regions is n_regions else p_width
+                out.append(Gate(gates[index], width))
         return out
 
     n_edge = rules["poly.2"] // 2 + rules["poly.8"]
     p_edge = cell.height - n_edge
-    x0 = rules["difftap.3"] // 2 + extra
-    # every contact sits at the rail edge of its strip, under li that encloses it
-    # sideways, so that the channel starts as close to the rows as the ties allow
-    every = {region.net for region in n_regions + p_regions}
-    n = stack.draw(cell, rules, "n", sticks(n_regions, n_width), x0, n_edge, rail_side=every)
-    p = stack.draw(cell, rules, "p", sticks(p_regions, p_width), x0, p_edge, rail_side=every)
-    if n.right + rules["difftap.3"] // 2 > cell.width:
-        raise GeometryError(f"{name}: diffusion ends at {n.right} nm, past {cell.width - rules['difftap.3'] // 2}")
+    x0 = rules["difftap.3"] // 2
+    n = stack.draw(cell, rules, "n", sticks(n_regions), x0, n_edge, rail_side=RAILS)
+    p = stack.draw(cell, rules, "p", sticks(p_regions), x0, p_edge, rail_side=RAILS)
+    limit = cell.width - rules["difftap.3"] // 2
+    if max(n.right, p.right) > limit:
+        raise GeometryError(f"{name}: diffusion ends at {max(n.right, p.right)} nm, past {limit}")
 
     columns = [gate.rect for gate in n.gates]
     for rect in columns:
         cell.add("poly", Rect(rect.x0, n_edge - rules["poly.8"], rect.x1, p_edge + rules["poly.8"]))
 
-    # rail contacts go straight to their rails
+    found, pc_levels = levels(rules, n_edge, p_edge, n_width, p_width)
+    enclose = rules["li.5"]
+
+    # slots: each region's contact, or its middle, then the next gate column
+    slots = []
+    region_slot = {}
+    for index in range(len(n.regions)):
+        contacts = n.contacts[index] or p.contacts[index]
+        region = n.regions[index].rect
+        x = contacts[0].x if contacts else stack.snap((region.x0 + region.x1) // 2)
+        region_slot[index] = len(slots)
+        slots.append((x, ("r", index)))
+        if index < len(columns):
+            slots.append(((columns[index].x0 + columns[index].x1) // 2, ("c", index)))
+    if any(b[0] <= a[0] for a, b in zip(slots, slots[1:])):
+        raise GeometryError(f"{name}: two slots share an x")
+
+    # a free slot in the middle of every gap wide enough for one more li track
+    spread = []
+    for a, b in zip(slots, slots[1:]):
+        spread.append(a)
+        if b[0] - a[0] >= 2 * 215:
+            spread.append((stack.snap((a[0] + b[0]) // 2), ("x", len(spread))))
+    slots = spread + slots[-1:]
+    region_slot = {kind[1]: i for i, (x, kind) in enumerate(slots) if kind[0] == "r"}
+
+    # contacts: rails tie straight down or up, signal contacts get an li pad
+    grid_contacts = {}
+    fixed = []
+    for kind, strip in (("n", n), ("p", p)):
+        for index, contacts in enumerate(strip.contacts):
+            for placed in contacts:
+                if placed.net in RAILS:
+                    before = len(cell.shapes["locali"])
+                    frame.tie(cell, rules, template, placed.rect)
+                    fixed += [(placed.net, "locali", r) for r in cell.shapes["locali"][before:]]
+                else:
+                    pad = placed.rect.grown(0, enclose, 0, enclose)
+                    cell.add("locali", pad)
+                    fixed.append((placed.net, "locali", pad))
+                    grid_contacts[(kind, region_slot[index])] = (placed.net, placed.rect)
+
+    grid = wiring.Grid(rules, slots, {j: ((r.x0 + r.x1) // 2, gates[j]) for j, r in enumerate(columns)},
+                       found, pc_levels, found, grid_contacts)
+    for net, layer, rect in fixed:
+        grid.add_fixed(net, wiring.LI, rect)
     for strip in (n, p):
         for contacts in strip.contacts:
             for placed in contacts:
-                if placed.net in RAILS:
-                    frame.tie(cell, rules, template, placed.rect)
-
-    # grid positions: each region's contact, its spares, then the next gate column
-    xs = []
-    region_at = []
-    column_at = []
-    for index, region in enumerate(n.regions):
-        contacts = n.contacts[index] or p.contacts[index]
-        centre = contacts[0].x if contacts else region.rect.x0 + offsets.get(index, half - CUT // 2) + CUT // 2
-        region_at.append(len(xs))
-        xs.append(centre)
-        for k in range(spares.get(index, 0)):
-            xs.append(centre + (k + 1) * (pitch // 2))
-        if index < len(columns):
-            column_at.append(len(xs))
-            xs.append((columns[index].x0 + columns[index].x1) // 2)
-
-    # five li levels between the rows: the lowest clears the ground ties and the
-    # highest clears the power ties
-    space = rules["li.3"]
-    n_tie_top = max((c.rect.y1 for cs in n.contacts for c in cs if c.net in RAILS), default=n_edge)
-    p_tie_bottom = min((c.rect.y0 for cs in p.contacts for c in cs if c.net in RAILS), default=p_edge)
-    top_level = p_tie_bottom - space - CUT // 2
-    levels = [top_level - k * (CUT + space) for k in range(5)][::-1]
-    n_signal_top = max((c.rect.y1 for cs in n.contacts for c in cs if c.net not in RAILS), default=n_edge)
-    if levels[0] + CUT // 2 < n_signal_top or levels[0] - CUT // 2 < n_tie_top:
-        raise GeometryError(f"{name}: the lowest li level does not clear the n row")
-    pc_low = n_edge + max(n_width if isinstance(n_width, int) else max(n_width), 0) + rules["licon.14"]
-    pc_high = p_edge - (p_width if isinstance(p_width, int) else max(p_width)) - rules["licon.9"] - rules["psd.5a"]
-    gate_levels = tuple(k for k, y in enumerate(levels) if y - CUT // 2 >= pc_low and y + CUT // 2 <= pc_high)
+                grid.add_fixed(placed.net, wiring.DIFFC, placed.rect)
+    for j, rect in enumerate(columns):
+        grid.add_fixed(gates[j], wiring.POLY, Rect(rect.x0, n_edge - rules["poly.8"], rect.x1, p_edge + rules["poly.8"]))
+    grid.build(costs)
 
     # terminals
     terminals = {}
-    for index in range(len(n.regions)):
-        for kind, strip in (("n", n), ("p", p)):
-            contacts = strip.contacts[index]
-            if contacts and contacts[0].net not in RAILS:
-                terminals.setdefault(contacts[0].net, []).append(channel.Terminal(kind, region_at[index]))
-    for index, gate in enumerate(gates):
-        terminals.setdefault(gate, []).append(channel.Terminal("gate", column_at[index]))
-    nets = [channel.Net(net, terms) for net, terms in sorted(terminals.items())]
+    for (kind, i), (net, rect) in grid_contacts.items():
+        terminals.setdefault(net, []).append((kind, i))
+    for j, gate in enumerate(gates):
+        terminals.setdefault(gate, []).append(("c", j))
+    nets = [wiring.Net(net, terms, pin=net in pins) for net, terms in sorted(terminals.items())]
+    wiring.route(grid, nets, rounds=rounds, access=_access)
 
-    grid = channel.Channel(len(xs), len(levels), gate_levels, layers=layers)
-    grid.entry_vias = True
-    grid.pins = tuple(pins)
-    enclosed = CUT + 2 * rules["li.5"]
-    if all(xs[b] - xs[a] >= enclosed + space for a, b in zip(column_at, column_at[1:])):
-        grid.contact_reach = 0
-    for index in range(len(n.regions)):
-        for strip, level in ((n, 0), (p, len(levels) - 1)):
-            contacts = strip.contacts[index]
-            if contacts and contacts[0].net in RAILS:
-                tie = contacts[0].rect
-                tie_y = (tie.y0, tie.y1)
-                y0, y1 = levels[level] - CUT // 2, levels[level] + CUT // 2
-                if y0 < tie_y[1] + space and y1 > tie_y[0] - space:
-                    for dx in (-1, 0, 1):
-                        grid.blocked.add((channel.LI, region_at[index] + dx, level))
-    channel.route(grid, nets)
-
-    enclose = rules["li.5"]
+    # shapes of every net, with notches inside one net filled
     for net in nets:
-        before = {layer: len(cell.shapes.get(layer, [])) for layer in ("locali", "metal1")}
-        for layer, i, k in net.nodes:
-            x, y = xs[i], levels[k]
-            shape = "locali" if layer == channel.LI else "metal1"
-            half = CUT // 2 if layer == channel.LI else rules["met1.1"] // 2
-            cell.add(shape, Rect(x - half, y - half, x + half, y + half))
-            for di, dk in ((1, 0), (0, 1)):
-                if (layer, i + di, k + dk) in net.nodes:
-                    x1, y1 = xs[i + di], levels[k + dk]
-                    cell.add(shape, Rect(x - half, y - half, x1 + half, y1 + half))
+        drawn = {}
+        for key in sorted(net.resources, key=str):
+            for layer, rect in grid.resources[key].shapes:
+                drawn.setdefault(LAYERS[layer], []).append(rect)
+        own = [rect for owner, layer, rect in fixed if owner == net.name]
+        for layer in ("locali", "metal1", "poly", "polycont", "viali"):
+            for rect in drawn.get(layer, []):
+                cell.add(layer, rect)
+        li = drawn.get("locali", []) + own
+        cell_poly = [Rect(r.x0, n_edge - rules["poly.8"], r.x1, p_edge + rules["poly.8"])
+                     for j, r in enumerate(columns) if gates[j] == net.name]
+        for layer, rects, rule in (("locali", li, "li.3"), ("metal1", drawn.get("metal1", []), "met1.2"),
+                                   ("poly", drawn.get("poly", []) + cell_poly, "poly.2")):
+            for rect in _fill(rects, rules[rule]):
+                cell.add(layer, rect)
 
-        for i, k in net.vias:
-            x, y = xs[i], levels[k]
-            cell.add("viali", Rect(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
-            side = CUT // 2 + rules["met1.5"]
-            cell.add("metal1", Rect(x - side, y - CUT // 2 - rules["met1.4"], x + side, y + CUT // 2 + rules["met1.4"]))
-
-        for i, k in net.contacts:
-            x, y = xs[i], levels[k]
-            contact = frame.poly_contact(cell, rules, x, y - CUT // 2)
-            cell.add("locali", contact.grown(enclose, 0, enclose, 0))
-
-        # poly bridges between neighbouring columns of one net
-        for i, k in net.bridges:
-            left, right = columns[column_at.index(i)], columns[column_at.index(i) + 1]
-            y = levels[k]
-            cell.add("poly", Rect(left.x0, y - CUT // 2, right.x1, y + CUT // 2))
-
-        # contact stubs into the channel
-        for term in net.terminals:
-            if term.kind == "gate":
-                continue
-            strip, level = (n, 0) if term.kind == "n" else (p, len(levels) - 1)
-            cut = strip.contacts[region_at.index(term.x)][0].rect
-            y = levels[level]
-            cell.add("locali", cut.grown(enclose, 0, enclose, 0))
-            if term.kind == "n":
-                cell.add("locali", Rect(cut.x0, cut.y0, cut.x1, y + CUT // 2))
-            else:
-                cell.add("locali", Rect(cut.x0, y - CUT // 2, cut.x1, cut.y1))
-
-        for layer, rule in (("locali", "li.3"), ("metal1", "met1.2")):
-            drawn = cell.shapes.get(layer, [])
-            mine = drawn[before[layer]:]
-            if mine:
-                cell.shapes[layer] = drawn[:before[layer]] + _close(mine, rules[rule])
-
-    # ports on li at a channel node of each signal net
+    # ports on li at the most open node of each pin net
     for net in nets:
-        direction = pins.get(net.name)
-        node = min((node for node in net.nodes if node[0] == channel.LI), key=lambda node: (node[2], node[1]))
-        x, y = xs[node[1]], levels[node[2]]
-        rect = Rect(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
-        if direction:
-            frame.port(cell, net.name, "locali", rect, direction)
+        spot = _label_spot(grid, net)
+        if spot is None:
+            continue
+        rect = wiring.box(*spot, CUT, CUT)
+        if net.name in pins:
+            frame.port(cell, net.name, "locali", rect, pins[net.name])
         elif net.name == "ZN":
             cell.label("ZN", "locali", rect)
 
     # nitride poly cut over every poly contact
-    cuts = cell.shapes["polycont"]
-    grow = rules["licon.15"]
-    cell.add("npc", Rect(min(r.x0 for r in cuts) - grow, min(r.y0 for r in cuts) - grow,
-                         max(r.x1 for r in cuts) + grow, max(r.y1 for r in cuts) + grow))
-    cell.routing = {"levels": levels, "xs": xs, "nets": nets}
+    cuts = cell.shapes.get("polycont", [])
+    if cuts:
+        grow = rules["licon.15"]
+        cell.add("npc", Rect(min(r.x0 for r in cuts) - grow, min(r.y0 for r in cuts) - grow,
+                             max(r.x1 for r in cuts) + grow, max(r.y1 for r in cuts) + grow))
+    cell.routing = {"grid": grid, "nets": nets, "levels": found, "slots": slots}
     return cell
+
+
+def _li_nodes(grid, net):
+    for key in sorted(net.resources, key=str):
+        if key[0] == wiring.LI and len(key) == 3:
+            yield key
+
+
+def _access(grid, nets, users):
+    # a pin needs one li node where a block's router can drop an mcon with no
+    # other net's met1 or mcon too near
+    found = set()
+    for net in nets:
+        if not net.pin:
+            continue
+        blocking = set()
+        for _, i, k in _li_nodes(grid, net):
+            via = ("via", i, k)
+            if via not in grid.resources:
+                continue
+            near = {other for other in grid.conflicts[via]
+                    if any(layer in (wiring.M1, wiring.MCON) for layer, _ in grid.resources[other].shapes)}
+            held = {other for other in near if users.get(other, set()) - {net.name}}
+            if not held:
+                blocking = set()
+                break
+            blocking |= held
+        found |= blocking
+    return found
+
+
+def _label_spot(grid, net):
+    spots = []
+    for _, i, k in _li_nodes(grid, net):
+        via = ("via", i, k)
+        crowd = len(grid.conflicts.get(via, ()))
+        spots.append((crowd, k, i))
+    if not spots:
+        return None
+    _, k, i = min(spots)
+    return grid.slots[i][0], grid.levels[k]

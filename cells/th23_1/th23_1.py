@@ -1,4 +1,4 @@
-from zunal import compose
+from zunal import channel
 from zunal.stack import Diff
 
 # The pull-down is AC + (A + C)(B + Z) + BZ, the shared form with A and C paired,
@@ -14,5 +14,5 @@ SPARES = {2: 1, 4: 1}
 
 
 def layout(rules, template):
-    return compose.compose("th23_1", 13, rules, template, GATES, N_ROW, P_ROW, 420, 420,
+    return channel.compose("th23_1", 13, rules, template, GATES, N_ROW, P_ROW, 420, 420,
                            {"A": "input", "B": "input", "C": "input", "Z": "output"}, spares=SPARES)
