@@ -50,7 +50,7 @@ The corners are tt_025C_1v80 and ss_100C_1v60.
 
 `make` creates .venv with Python 3.11, installs the project and its test dependencies into it, and builds the library into build/. If `python3.11` is not on the path, name an interpreter with `make PYTHON=/path/to/python3.11`. `make check` runs what CI runs.
 
-$PDK_ROOT must name the folder that contains sky130A. The following tools must be on the path.
+$PDK_ROOT must name the folder that contains sky130A, and $FLOW_HOME the flow folder of OpenROAD-flow-scripts, whose sky130hd platform the routing test uses. The following tools must be on the path.
 
 | tool | use |
 |---|---|
@@ -60,7 +60,7 @@ $PDK_ROOT must name the folder that contains sky130A. The following tools must b
 | ngspice | simulation of the extracted netlists |
 | Icarus Verilog | the Verilog model tests |
 | Yosys and OpenSTA | reading the Liberty files |
-| OpenROAD | reading the LEF files in the tests |
+| OpenROAD | reading the LEF files in the tests, and the routing test |
 | signoff | the sign-off |
 
 Every recipe runs with HOME set to build/home, so Magic, KLayout and the other tools never write into the user's home folder.
@@ -79,9 +79,10 @@ Every target that works on cells takes CELLS, for example `make layout CELLS=th2
 | verilog | writes build/verilog |
 | liberty | writes the Liberty fragments of CELLS and merges those of every library cell into build/lib/zunal__CORNER.lib for both corners |
 | xor | compares the GDS that Magic writes from each .mag with the gdstk GDS |
+| route | places each cell in both row orientations between kit cells and routes it with OpenROAD, failing on any violation |
 | test | runs pytest over every drawn cell |
 | signoff | runs `signoff run signoff/zunal.toml` |
-| check | library, xor, test and signoff, failing when any of them fails |
+| check | library, xor, route, test and signoff over every cell whatever CELLS says, failing when any of them fails |
 | views | copies the built LEF, Verilog and Liberty into lef/, verilog/ and lib/ |
 | clean | removes build/ |
 

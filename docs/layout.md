@@ -1,6 +1,6 @@
 # Cell layout
 
-Every cell is drawn by its source cells/CELL/CELL.py, which names the gate columns and the source and drain regions of the n and p rows, and hands them to zunal/compose.py. The layout is written twice from the same Cell, as GDS by zunal/gds.py and as Magic text by zunal/mag.py, and `make xor` checks that Magic's GDS of the .mag equals the gdstk GDS.
+Every cell is drawn by its source cells/CELL/CELL.py, which names the gate columns and the source and drain regions of the n and p rows and hands them to a composer. The layout is written twice from the same Cell, as GDS by zunal/gds.py and as Magic text by zunal/mag.py, and `make xor` checks that Magic's GDS of the .mag equals the gdstk GDS.
 
 ## Frame
 
@@ -8,23 +8,42 @@ The frame comes from templates/sky130_fd_sc_hd.toml, which zunal/template.py mea
 
 ## Rows
 
-The n row grows up from 0.235 um and the p row down from 2.485 um, so that the poly end caps stay half a poly spacing inside the cell edges, as in the kit. Both rows are single strips drawn by zunal/stack.py with the gate columns in one order, so each poly column is the gate of one nfet and one pfet. Every contact sits at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides. Regions between columns are lengthened to a gate pitch of 0.50 um, the least at which two such contacts keep the li spacing.
+The n row grows up from 0.235 um and the p row down from 2.485 um, so that the poly end caps stay half a poly spacing inside the cell edges, as in the kit. Each row is one strip drawn by zunal/stack.py with the gate columns in one order, so each poly column is the gate of one nfet and one pfet. Both nfet and pfet are 0.42 um wide, the least width that the kit's model files bin at L = 0.15 um.
 
-| item | value |
-|---|---|
-| nfet | sky130_fd_pr__nfet_01v8, W 0.42 um, L 0.15 um |
-| pfet | sky130_fd_pr__pfet_01v8_hvt, W 0.42 um, L 0.15 um |
-| gate pitch | 0.50 um |
-| diffusion to cell edge | at least 0.135 um |
+## Grid composer
 
-A standard cell may draw an nfet of 0.36 um, but the kit's model files bin nfet_01v8 at L = 0.15 um only from W = 0.42 um, so the device rows of rules/sky130.toml hold 0.42 um for both devices and no cell is drawn narrower.
+zunal/compose.py draws the rows at the contacted gate pitch of 0.43 um. Rail contacts sit at the rail edge of their strip under li that reaches sideways to the rail, and every other diffusion contact sits at the channel edge under li that reaches 0.08 um above and below the cut. Regions are as short as the contact and gate rules allow, and a cell source lengthens a region or moves its contact where its wiring needs the room.
 
-## Channel
+zunal/wiring.py then routes every net on a grid. Its x positions are the contacts, the gate columns and the middle of any gap wide enough for one more li track, and its five li levels run 0.34 um apart between the ground and power ties.
 
-The channel between the rows holds five li levels 0.34 um apart. The lowest is reached by stubs from the n-row contacts and the highest by stubs from the p-row contacts, and poly contacts sit on the three levels between, which keep 0.19 um from the n diffusion and 0.235 um from the p diffusion. zunal/channel.py routes every net on a grid of these levels and of the contact and column positions, with li and met1 on every node and mcons between them. A net may also pass through the poly of its own gate column, or cross to the next column of the same net over a poly bridge.
+| level | y (um) | use |
+|---|---|---|
+| 0 | 0.66 | n-row contacts enter here; no wire passes a ground tie |
+| 1 to 3 | 1.00, 1.34, 1.68 | li wires and poly contacts |
+| 4 | 2.02 | p-row contacts enter here; no wire passes another net's p contact |
 
-A step on met1 costs twice a step on li and an mcon four, so the router takes met1 where li is crowded. The LEF lists met1 inside a cell as an obstruction. Every pin keeps at least one li node with no met1 of another net over it or beside it, where the router of a block can drop an mcon.
+Every choice of the router, an li or met1 node or wire, an mcon, a poly contact with its li pad along or across the level, or a poly bridge between neighbouring columns of one net, is a resource that holds the shapes it would draw. Two resources clash when their shapes on one layer come closer than the layer's spacing rule, and an mcon may not overlap a poly or diffusion contact, since Magic keeps those types apart on the li plane. A resource too near a fixed shape, such as a tie or another net's contact, belongs to that shape's net.
 
-A cell source may ask for spare positions after the contact of an inner region, each half a pitch long. th23_1 takes one after its second and fourth regions, without which its channel does not route, and this makes it 13 sites wide.
+The router negotiates congestion: each round it routes every net again, and a resource costs more the more other nets hold resources that clash with it, and more again for each round in which it took part in a clash. A net may join its n and p parts through the poly of its own gate column, which is how a cell avoids met1 where one net must cross another. A step on met1 costs six times a step on li, so met1 is used only where li cannot pass. Every pin keeps at least one li node where a block's router can drop an mcon with no met1 or mcon of another net near. Once nothing clashes, each net is routed once more alone at its plain cost, which removes detours left by the negotiation. The router is deterministic, so a source gives the same layout on every run.
 
-The router negotiates congestion over up to 60 rounds and then tries net orders one net at a time. It is deterministic, so a source gives the same layout on every run.
+The poly contacts of adjacent columns must be two levels apart unless the region between them is at least 0.33 um long, since their poly pads reach 0.06 um past the column on both sides.
+
+## Channel composer
+
+th23_1 is still drawn by the composer of zunal/channel.py, which the grid composer replaces. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions that th23_1 takes after its second and fourth regions. The grid router has not routed th23_1 in any column order tried from 11 to 15 sites, so th23_1 keeps this layout until one is found.
+
+## Cells
+
+The widths, device counts and the met1 inside the rails are read from the layouts built at commit fe18781, and the kit cell's from its GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cell too, and the next column leaves out the capacitance between the rails and the bodies.
+
+| cell | composer | sites | devices | wiring (fF) | wiring without rails and bodies (fF) | met1 between the rails (um2) | mcons between the rails |
+|---|---|---|---|---|---|---|---|
+| th22_1 | grid | 8 | 12 | 5.07 | 3.27 | 0.28 | 2 |
+| th23_1 | channel | 13 | 18 | 9.39 | 6.68 | 2.46 | 13 |
+| sky130_fd_sc_hd__maj3_1 | kit | 8 | 14 | 5.07 | 3.31 | 0 | 0 |
+
+th22_1 keeps a short met1 jumper on ZN between the Z and B columns. Before this composer it was 8 sites wide with 5.49 fF of wiring and 1.07 um2 of met1 under 7 mcons, and OpenROAD's detailed router could not reach its pins.
+
+## Routing test
+
+`make route` places each library cell twice, once in each row orientation, between sky130_fd_sc_hd__tapvpwrvgnd_1, inv_1 and nand2_1 neighbours on both sides, ties every signal pin to a port, and routes the design with OpenROAD's global and detailed routers on the sky130hd platform's tracks and layers. A cell passes when detailed routing ends with no violation and every signal net routed. tests/test_route.py runs the same check on the committed LEF views.
