@@ -44,13 +44,13 @@ th23_1
 
 | candidate | energy (fJ) | from VPWR (fJ) | from inputs (fJ) | rise tt (ps) | fall tt (ps) | rise ss (ps) | fall ss (ps) | hold (mV) |
 |---|---|---|---|---|---|---|---|---|
-| minimum | 27.18 | 17.79 | 9.39 | 235.0 | 324.6 | 386.1 | 572.2 | 0.68 |
-| inverter_p_0.84 | 28.18 | 18.79 | 9.39 | 170.7 | 374.4 | 267.8 | 661.4 | 0.67 |
-| kit_inverter | 29.29 | 19.90 | 9.39 | 168.0 | 386.6 | 266.2 | 671.5 | 0.47 |
-| network_p_0.84 | 34.46 | 21.02 | 13.44 | 276.2 | 233.4 | 459.8 | 368.9 | 0.58 |
+| minimum | 28.89 | 19.53 | 9.36 | 232.1 | 422.8 | 377.9 | 728.9 | 0.83 |
+| inverter_p_0.84 | 29.72 | 20.35 | 9.38 | 167.4 | 470.6 | 259.0 | 813.2 | 0.81 |
+| kit_inverter | 30.80 | 21.42 | 9.38 | 164.4 | 481.9 | 256.7 | 821.2 | 0.54 |
+| network_p_0.84 | 37.19 | 23.76 | 13.42 | 272.6 | 298.8 | 454.8 | 459.8 | 0.69 |
 
-The minimum sizing is chosen for both cells. A wider inverter pfet shortens the rise by 27 to 31% for 4% more energy and lengthens the fall, because the larger gate loads ZN while the series pull-up charges it. Wider pull-up pfets shorten the fall by 19 to 28% but cost 25 to 27% more energy, most of it in input charge. The hold figures are more than two hundred times below the limit, as expected of a static hold path, and the test suite shows that removing the two nfets of th22_1 gated by Z makes both stored-1 holds fail.
+The minimum sizing is chosen for both cells. A wider inverter pfet shortens the rise by 28 to 31% for 3 to 4% more energy and lengthens the fall, because the larger gate loads ZN while the series pull-up charges it. Wider pull-up pfets shorten the fall by 19 to 29% but cost 25 to 29% more energy, most of it in input charge. The hold figures are more than a hundred times below the limit, as expected of a static hold path, and the test suite shows that removing the two nfets of th22_1 gated by Z makes both stored-1 holds fail.
 
 ## Running
 
-`python -m benches.sizing` runs both cells, prints the tables above and writes build/sizing/results.json. It exits with an error when the committed CDL is not drawn at the chosen candidate. The 16 runs took 189 s of wall time pinned to two cores (`taskset -c 6,7`), with the schematics of th22_1 and th23_1 as committed.
+`python -m benches.sizing` runs both cells, prints the tables above and writes build/sizing/results.json. It exits with an error when the committed CDL is not drawn at the chosen candidate. The tables are from a run at commit fe18781 on the whole machine, whose 16 runs took 40 s of wall time. That commit redrew th22_1's pull-down as A(B + Z) + BZ, and its figures are the same as for the earlier form, since the study carries no diffusion or wiring capacitance.
