@@ -1,5 +1,5 @@
-import klayout.db as kdb
 import pytest
+from conftest import Pieces
 
 from zunal import channel, layout
 from zunal.channel import LI, M1, Channel, Net, RoutingError, Terminal, route
@@ -130,34 +130,6 @@ def test_net_cannot_pass_through_another_nets_gate_column():
     nets = [Net("a", [Terminal("n", 0), Terminal("p", 2)]), Net("g", [Terminal("gate", 1)])]
     with pytest.raises(RoutingError, match="net a cannot reach all its terminals"):
         route(channel, nets)
-
-
-# li, met1 and poly, joined at their cuts
-class Pieces:
-    def __init__(self, cell):
-        self.polygons = []
-        for layer in ("locali", "metal1", "poly"):
-            region = kdb.Region([kdb.Box(r.x0, r.y0, r.x1, r.y1) for r in cell.shapes[layer]]).merged()
-            self.polygons += [(layer, polygon) for polygon in region.each()]
-        self.parent = list(range(len(self.polygons)))
-        for cut, pair in (("viali", ("locali", "metal1")), ("polycont", ("locali", "poly"))):
-            for r in cell.shapes[cut]:
-                ends = [self.find(self.at(layer, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)) for layer in pair]
-                self.parent[ends[0]] = ends[1]
-
-    def at(self, layer, x, y):
-        hits = [i for i, (name, polygon) in enumerate(self.polygons)
-                if name == layer and polygon.inside(kdb.Point(x, y))]
-        assert len(hits) == 1, f"{layer} at {x} {y}"
-        return hits[0]
-
-    def find(self, index):
-        while self.parent[index] != index:
-            index = self.parent[index]
-        return index
-
-    def piece(self, layer, x, y):
-        return self.find(self.at(layer, x, y))
 
 
 def test_each_routing_net_is_one_piece_of_its_own():

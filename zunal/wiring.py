@@ -303,29 +303,25 @@ def _route_net(grid, net, price):
     tree = set(targets[0])
     held = set()
     for goal in targets[1:]:
-        if tree & set(goal):
-            continue
-        path = _search(grid, net.name, tree, set(goal), price)
-        if path is None:
-            raise WiringError(f"net {net.name} cannot reach all its terminals")
-        for node, key in path:
-            tree.add(node)
-            if key is not None:
-                held.add(key)
+        if not tree & set(goal):
+            _grow(grid, net.name, tree, held, set(goal), price, "cannot reach all its terminals")
+
     # a net of gate columns alone still needs one poly contact to reach li
-    if not any(node[0] == LI for node in tree if isinstance(node, tuple)):
+    if not any(node[0] == LI for node in tree):
         goals = {node for node in grid.edges if node[0] == LI}
-        path = _search(grid, net.name, tree, goals, price)
-        if path is None:
-            raise WiringError(f"net {net.name} has no poly contact it can use")
-        for node, key in path:
-            tree.add(node)
-            if key is not None:
-                held.add(key)
-    for node in tree:
-        if node in grid.resources:
-            held.add(node)
+        _grow(grid, net.name, tree, held, goals, price, "has no poly contact it can use")
+    held |= tree & set(grid.resources)
     return held
+
+
+def _grow(grid, name, tree, held, goals, price, failure):
+    path = _search(grid, name, tree, goals, price)
+    if path is None:
+        raise WiringError(f"net {name} {failure}")
+    for node, key in path:
+        tree.add(node)
+        if key is not None:
+            held.add(key)
 
 
 def _search(grid, name, sources, goals, price):
