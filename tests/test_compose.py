@@ -96,3 +96,10 @@ def test_levels_clear_both_ties_and_hold_poly_contacts_between():
 def test_wider_devices_leave_fewer_poly_contact_levels():
     _, contacts = compose.levels(RULES, 235, 2485, 420, 650)
     assert contacts == (1, 2)
+
+
+def test_contacts_of_one_region_out_of_line_fail():
+    p_row = TH22.row(TH22.P_NETS)
+    p_row[4] = p_row[4].__class__(p_row[4].net, True, p_row[4].length, "left")
+    with pytest.raises(GeometryError, match="the n and p contacts of region 4 are not in one column"):
+        th22(p_row=p_row)

@@ -20,7 +20,7 @@ def grid(columns, width=9, pitch=215, contacts=(), fixed=()):
         y = 445 if kind == "n" else 2105
         contact_rects[(kind, i)] = (net, Rect(x - 85, y, x + 85, y + 170))
     column_nets = {j: (slots[2 * j + 1][0], net) for j, net in columns.items()}
-    built = Grid(RULES, slots, column_nets, LEVELS, (1, 2, 3), LEVELS, contact_rects)
+    built = Grid(RULES, slots, column_nets, LEVELS, (1, 2, 3), contact_rects)
     for net, layer, rect in fixed:
         built.add_fixed(net, layer, rect)
     for (kind, i), (net, rect) in contact_rects.items():

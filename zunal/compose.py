@@ -113,12 +113,12 @@ def compose(name, sites, rules, template, gates, n_row, p_row, pins, n_width=420
 
     # slots: each region's contact, or its middle, then the next gate column
     slots = []
-    region_slot = {}
     for index in range(len(n.regions)):
-        contacts = n.contacts[index] or p.contacts[index]
+        placed = {contacts[0].x for contacts in (n.contacts[index], p.contacts[index]) if contacts}
+        if len(placed) > 1:
+            raise GeometryError(f"{name}: the n and p contacts of region {index} are not in one column")
         region = n.regions[index].rect
-        x = contacts[0].x if contacts else stack.snap((region.x0 + region.x1) // 2)
-        region_slot[index] = len(slots)
+        x = placed.pop() if placed else stack.snap((region.x0 + region.x1) // 2)
         slots.append((x, ("r", index)))
         if index < len(columns):
             slots.append(((columns[index].x0 + columns[index].x1) // 2, ("c", index)))
@@ -151,7 +151,7 @@ def compose(name, sites, rules, template, gates, n_row, p_row, pins, n_width=420
                     grid_contacts[(kind, region_slot[index])] = (placed.net, placed.rect)
 
     grid = wiring.Grid(rules, slots, {j: ((r.x0 + r.x1) // 2, gates[j]) for j, r in enumerate(columns)},
-                       found, pc_levels, found, grid_contacts)
+                       found, pc_levels, grid_contacts)
     for net, layer, rect in fixed:
         grid.add_fixed(net, wiring.LI, rect)
     for strip in (n, p):

@@ -43,18 +43,16 @@ def box(x, y, width, height):
 
 
 # The wiring grid of one cell. Slots are the x of every contact and gate column,
-# li levels run between the rows, and met1 also has a level over each row's
-# contacts. Every choice the router can make is a Resource holding the shapes
-# it would draw, and two nets may not hold resources whose shapes break a
-# spacing rule.
+# and li and met1 share the levels that run between the rows. Every choice the
+# router can make is a Resource holding the shapes it would draw, and two nets
+# may not hold resources whose shapes break a spacing rule.
 class Grid:
-    def __init__(self, rules, slots, columns, levels, pc_levels, met1_levels, contacts):
+    def __init__(self, rules, slots, columns, levels, pc_levels, contacts):
         self.rules = rules
         self.slots = slots
         self.columns = columns
         self.levels = levels
         self.pc_levels = pc_levels
-        self.met1_levels = met1_levels
         self.contacts = contacts
         self.spacing = {LI: rules["li.3"], M1: rules["met1.2"], POLY: rules["poly.2"],
                         PC: rules["licon.2"], MCON: rules["ct.2"]}
@@ -87,7 +85,8 @@ class Grid:
         column_slot = {kind[1]: index for index, (x, kind) in enumerate(self.slots) if kind[0] == "c"}
 
         # li and met1 nodes and wires
-        for layer, levels, step in ((LI, self.levels, costs["li"]), (M1, self.met1_levels, costs["met1"])):
+        levels = self.levels
+        for layer, step in ((LI, costs["li"]), (M1, costs["met1"])):
             for i, x in enumerate(xs):
                 for k, y in enumerate(levels):
                     node = (layer, i, k)
@@ -99,15 +98,12 @@ class Grid:
                         wire = self._resource((layer, "v", i, k), [(layer, Rect(x - HALF, y - HALF, x + HALF, levels[k + 1] + HALF))])
                         self._edge(node, (layer, i, k + 1), wire, step * (levels[k + 1] - y) / 215)
 
-        # mcons between li and met1 levels at the same height
+        # mcons between li and met1
         for i, x in enumerate(xs):
-            for k, y in enumerate(self.levels):
-                if y not in self.met1_levels:
-                    continue
-                m = self.met1_levels.index(y)
+            for k, y in enumerate(levels):
                 via = self._resource(("via", i, k), [(MCON, box(x, y, cut, cut)), (M1, box(x, y, pad, pad)),
                                                       (LI, box(x, y, 2 * HALF, 2 * HALF))])
-                self._edge((LI, i, k), (M1, i, m), via, costs["via"])
+                self._edge((LI, i, k), (M1, i, k), via, costs["via"])
 
         # poly contacts on gate columns, with the li pad along or across the level
         for j, (x, net) in self.columns.items():
