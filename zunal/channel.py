@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from zunal import compose as rows
 from zunal import frame, stack
-from zunal.geometry import Cell, GeometryError, Polygon, Rect
+from zunal.geometry import GeometryError, Polygon, Rect
 from zunal.stack import Diff, Gate
 
 LI, M1, POLY = 0, 1, 2
@@ -328,15 +328,7 @@ def _close(rects, gap):
 # region more than there are columns, with the channel between the rows routed.
 def compose(name, sites, rules, template, gates, n_row, p_row, n_width, p_width, pins, pitch=None,
             layers=(LI, M1), extra=0, spares=None):
-    if len(n_row) != len(gates) + 1 or len(p_row) != len(gates) + 1:
-        raise GeometryError("each row needs one region more than there are gate columns")
-    cell = Cell(name, sites * 460, 2720)
-    frame.rails(cell, rules, template)
-    frame.implants(cell, template)
-    frame.wells(cell, template)
-
-    n_regions, p_regions = rows._regions(n_row), rows._regions(p_row)
-    lengths = rows._lengths(rules, n_regions, p_regions)
+    cell, n_regions, p_regions, lengths = rows.start(name, sites, rules, template, gates, n_row, p_row)
 
     # contacts two positions apart both carry li reaching past the cut sideways
     least = CUT + 2 * rules["li.5"] + rules["li.3"]

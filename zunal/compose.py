@@ -49,6 +49,18 @@ def _fill(rects, gap):
     return extra
 
 
+# the frame of a cell and the region lengths of its two rows
+def start(name, sites, rules, template, gates, n_row, p_row):
+    if len(n_row) != len(gates) + 1 or len(p_row) != len(gates) + 1:
+        raise GeometryError("each row needs one region more than there are gate columns")
+    cell = Cell(name, sites * 460, 2720)
+    frame.rails(cell, rules, template)
+    frame.implants(cell, template)
+    frame.wells(cell, template)
+    n_regions, p_regions = _regions(n_row), _regions(p_row)
+    return cell, n_regions, p_regions, _lengths(rules, n_regions, p_regions)
+
+
 def levels(rules, n_edge, p_edge, n_width, p_width):
     # li levels down from just below the power ties to just above the ground
     # ties; the outer two pass only where no tie is near
@@ -76,15 +88,7 @@ def levels(rules, n_edge, p_edge, n_width, p_width):
 # columns and met1 where li cannot pass.
 def compose(name, sites, rules, template, gates, n_row, p_row, pins, n_width=420, p_width=420,
             costs=COSTS, rounds=80):
-    if len(n_row) != len(gates) + 1 or len(p_row) != len(gates) + 1:
-        raise GeometryError("each row needs one region more than there are gate columns")
-    cell = Cell(name, sites * 460, 2720)
-    frame.rails(cell, rules, template)
-    frame.implants(cell, template)
-    frame.wells(cell, template)
-
-    n_regions, p_regions = _regions(n_row), _regions(p_row)
-    lengths = _lengths(rules, n_regions, p_regions)
+    cell, n_regions, p_regions, lengths = start(name, sites, rules, template, gates, n_row, p_row)
 
     def sticks(regions):
         out = []
