@@ -1,9 +1,6 @@
 import argparse
 import json
 import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,8 +8,10 @@ from dataclasses import asdict, dataclass, field
 from itertools import product
 from pathlib import Path
 
-from zunal.gates import (INTERNAL_NODE, NFET, OUTPUT_PIN, GateError, gate, next_state, read_cdl,
-                         states)
+from benches.common import (LOAD_F, RAMP_NS, SETTLE_NS, SLOT_NS, STEP_PS, BenchError, Timeline,
+                            disturb, disturbance_source, hold_names, hold_states, held,
+                            parse_measures, run_ngspice)
+from zunal.gates import INTERNAL_NODE, NFET, OUTPUT_PIN, GateError, gate, next_state, read_cdl
 from zunal.liberty import corner as find_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,18 +19,10 @@ CELLS = ("th22_1", "th23_1")
 TYPICAL = "tt_025C_1v80"
 SLOW = "ss_100C_1v60"
 
-SLOT_NS = 0.5
-RAMP_NS = 0.1
-SETTLE_NS = 1.5
-START_NS = 1.0
-LOAD_F = 5e-15
-HOLD_CURRENT_A = 1e-6
-HOLD_NS = 5.0
 RAIL_SHARE = 0.1
-STEP_PS = 2
 
 
-class SizingError(Exception):
+class SizingError(BenchError):
     pass
 
 
@@ -86,12 +77,6 @@ def patterns(inputs):
             for bits in product((0, 1), repeat=len(inputs))]
 
 
-def hold_states(cell):
-    target = gate(cell)
-    return [values for values in states(target)
-            if next_state(target, values, 0) == 0 and next_state(target, values, 1) == 1]
-
-
 def spice_subckt(schematic, candidate=None):
     ports = list(schematic.ports)
     if INTERNAL_NODE in schematic.nets():
@@ -103,42 +88,6 @@ def spice_subckt(schematic, candidate=None):
                      f"{device.model} W={width:g} L={device.length:g}")
     lines.append(".ends")
     return "\n".join(lines) + "\n", ports
-
-
-class Timeline:
-    def __init__(self, inputs):
-        self.inputs = tuple(inputs)
-        self.level = dict.fromkeys(self.inputs, 0)
-        self.edges = {pin: [] for pin in self.inputs}
-        self.now = START_NS
-
-    def move(self, pin, level):
-        if self.level[pin] == level:
-            return None
-        start = self.now
-        self.edges[pin].append((start, level))
-        self.level[pin] = level
-        self.now += SLOT_NS
-        return start
-
-    def go(self, values):
-        times = {}
-        for pin in self.inputs:
-            moved = self.move(pin, values[pin])
-            if moved is not None:
-                times[pin] = moved
-        return times
-
-    def wait(self, duration):
-        self.now += duration
-
-    def pwl(self, pin, vdd):
-        points = ["0 0"]
-        for start, level in self.edges[pin]:
-            before = vdd * (1 - level)
-            points.append(f"{start:.4f}n {before:g}")
-            points.append(f"{start + RAMP_NS:.4f}n {vdd * level:g}")
-        return " ".join(points)
 
 
 def _triggers(target, pattern, rises, falls):
@@ -192,27 +141,8 @@ def deck(schematic, inputs, corner_data, holds=(), load=LOAD_F, candidate=None, 
                                        "trigger": trigger})
 
     # holds against a disturbance current on ZN
-    current = ["0 0"]
-    for values, stored in holds:
-        index = len(plan["holds"])
-        line.go(dict.fromkeys(inputs, stored))
-        line.wait(SETTLE_NS)
-        line.go(values)
-        line.wait(SETTLE_NS)
-        on = line.now
-        off = on + HOLD_NS
-        amps = HOLD_CURRENT_A if stored else -HOLD_CURRENT_A
-        current += [f"{on:.4f}n 0", f"{on + RAMP_NS:.4f}n {amps:g}",
-                    f"{off:.4f}n {amps:g}", f"{off + RAMP_NS:.4f}n 0"]
-        measures += [
-            f"meas tran zhold{index} find v({z}) at={on:.4f}n",
-            f"meas tran zmax{index} max v({z}) from={on:.4f}n to={off + RAMP_NS:.4f}n",
-            f"meas tran zmin{index} min v({z}) from={on:.4f}n to={off + RAMP_NS:.4f}n",
-        ]
-        plan["holds"].append({"values": values, "stored": stored})
-        line.now = off + SETTLE_NS
-        line.go(dict.fromkeys(inputs, 0))
-        line.wait(SETTLE_NS)
+    current, hold_measures, plan["holds"] = disturb(line, holds, z)
+    measures += hold_measures
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -235,7 +165,7 @@ def deck(schematic, inputs, corner_data, holds=(), load=LOAD_F, candidate=None, 
         *fixture,
     ]
     if holds:
-        text.append(f"izn 0 {INTERNAL_NODE.lower()} pwl({' '.join(current)})")
+        text.append(disturbance_source(current))
     text += [
         ".control",
         "set num_threads=1",
@@ -248,38 +178,6 @@ def deck(schematic, inputs, corner_data, holds=(), load=LOAD_F, candidate=None, 
     return "\n".join(text) + "\n", plan
 
 
-def parse_measures(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$)", line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SizingError(f"ngspice gave no value for {', '.join(missing)}")
-    return found
-
-
-def run_ngspice(folder, text):
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                         env=environment)
-    output = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(output)
-    if run.returncode != 0:
-        raise SizingError(f"ngspice failed in {folder} with exit {run.returncode}")
-    for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.I):
-            raise SizingError(f"ngspice in {folder}: {line.strip()}")
-    return output
-
-
 def measure(schematic, inputs, corner_data, folder, holds=(), load=LOAD_F, candidate=None,
             cell=None, fixture=()):
     text, plan = deck(schematic, inputs, corner_data, holds, load, candidate, cell, fixture)
@@ -287,8 +185,7 @@ def measure(schematic, inputs, corner_data, folder, holds=(), load=LOAD_F, candi
     for index, pattern in enumerate(plan["patterns"]):
         names += [f"qvpwr{index}", f"zdata{index}", f"znull{index}"]
         names += [f"q{pin.lower()}{index}" for pin in pattern]
-    for index in range(len(plan["holds"])):
-        names += [f"zhold{index}", f"zmax{index}", f"zmin{index}"]
+    names += hold_names(plan["holds"])
     output = run_ngspice(folder, text)
     values = parse_measures(output, names)
     edges = parse_measures(output, [])
@@ -299,10 +196,7 @@ def measure(schematic, inputs, corner_data, folder, holds=(), load=LOAD_F, candi
         result.vpwr_charge.append(-values[f"qvpwr{index}"])
         result.input_charge.append(-sum(values[f"q{pin.lower()}{index}"] for pin in pattern))
         result.switching.append((values[f"zdata{index}"], values[f"znull{index}"]))
-    for index, hold in enumerate(plan["holds"]):
-        z = values[f"zhold{index}"]
-        move = max(abs(values[f"zmax{index}"] - z), abs(values[f"zmin{index}"] - z))
-        result.holds.append(dict(hold, z=z, move=move))
+    result.holds = held(plan["holds"], values)
     # a Z edge that never comes leaves its delay at None, and the switching check fails it
     for delay in plan["delays"]:
         crossing = edges.get(delay["name"])
@@ -431,7 +325,7 @@ def main(argv=None):
             verdicts, runs = study(cell, arguments.out, arguments.workers)
             chosen = choose(verdicts)
             in_cdl = cdl_candidate(cell)
-        except (SizingError, GateError, OSError) as error:
+        except (BenchError, GateError, OSError) as error:
             print(f"benches.sizing: {cell}: {error}", file=sys.stderr)
             return 1
         elapsed = time.monotonic() - began

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from benches import sizing
+from benches.common import BenchError
 from benches.sizing import Measurement, SizingError
 from zunal.gates import GATES, read_cdl
 from zunal.liberty import corner
@@ -155,12 +156,12 @@ def test_parse_measures():
 
 @pytest.mark.parametrize("text", ["", "qvpwr0 = failed\n", "Error: measure  qvpwr0  :no such vector\n"])
 def test_missing_measurement_fails(text):
-    with pytest.raises(SizingError, match="no value for qvpwr0"):
+    with pytest.raises(BenchError, match="no value for qvpwr0"):
         sizing.parse_measures(text, ["qvpwr0"])
 
 
 def test_broken_deck_fails(tmp_path):
-    with pytest.raises(SizingError, match="ngspice"):
+    with pytest.raises(BenchError, match="ngspice"):
         sizing.run_ngspice(tmp_path, "* broken\nv1 a 0 1\nr1 a\n.end\n")
 
 
