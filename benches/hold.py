@@ -1,0 +1,233 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from benches.common import (LOAD_F, STEP_PS, BenchError, Timeline, disturb, disturbance_source,
+                            entry_state, hold_names, hold_states, held, parse_measures, run_ngspice)
+from zunal.gates import INTERNAL_NODE, OUTPUT_PIN, GateError, gate, next_state
+
+RAIL_SHARE = 0.1
+RAILS = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+
+
+def sequence(cell):
+    target = gate(cell)
+    holds = [(values, stored) for stored in (0, 1) for values in hold_states(target)]
+    if not holds:
+        raise BenchError(f"{target.name} has no partial-assertion state")
+
+    # replay the stimulus on the gate table, one input at a time as the timeline moves them
+    levels = dict.fromkeys(target.inputs, 0)
+    z = 0
+
+    def walk(values):
+        nonlocal z
+        for pin in target.inputs:
+            if levels[pin] != values[pin]:
+                levels[pin] = values[pin]
+                z = next_state(target, levels, z)
+
+    for values, stored in holds:
+        entry = entry_state(target.inputs, stored)
+        if next_state(target, entry, 1 - stored) != stored:
+            raise BenchError(f"{target.name}: {state_text(entry)} does not force Z to {stored}")
+        walk(entry)
+        walk(values)
+        if z != stored:
+            raise BenchError(f"{target.name}: the way to {state_text(values)} leaves Z at {z}, "
+                             f"not {stored}")
+        walk(dict.fromkeys(target.inputs, 0))
+    return holds
+
+
+def state_text(values):
+    return " ".join(f"{pin}={value}" for pin, value in values.items())
+
+
+def state_name(hold):
+    bits = "".join(f"{pin.lower()}{value}" for pin, value in hold["values"].items())
+    return f"dz_pct_{bits}_from{hold['stored']}"
+
+
+def _logical(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+        else:
+            lines.append((number, stripped))
+    return lines
+
+
+def _terminals(fields, where):
+    kind = fields[0][0].upper()
+    positional = [field for field in fields if "=" not in field]
+    if kind == "X" and len(positional) >= 4:
+        return positional[1:-1]
+    if kind == "M" and len(positional) >= 6:
+        return positional[1:5]
+    if kind in "CR" and len(positional) == 4:
+        return positional[1:3]
+    raise BenchError(f"{where}: cannot read {' '.join(fields)!r}")
+
+
+def with_internal_port(source, cell, destination):
+    # Magic names the internal node zn and keeps it inside the subcircuit, so the
+    # copy lists it as a port for the disturbance source to reach.
+    source = Path(source)
+    try:
+        text = source.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {source}: {error}") from None
+
+    lines = _logical(text)
+    header = next((i for i, (_, line) in enumerate(lines)
+                   if line.split()[:1] and line.split()[0].lower() == ".subckt"
+                   and line.split()[1:2] and line.split()[1].lower() == cell.lower()), None)
+    if header is None:
+        raise BenchError(f"{source}: no .subckt {cell}")
+    end = next((i for i in range(header + 1, len(lines))
+                if lines[i][1].split()[:1] and lines[i][1].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise BenchError(f"{source}:{lines[header][0]}: .subckt {cell} has no .ends")
+
+    fields = lines[header][1].split()
+    name, ports = fields[1], fields[2:]
+    expected = set(gate(cell).ports)
+    if {port.upper() for port in ports} != expected:
+        raise BenchError(f"{source}: ports of {name} are {' '.join(ports)}, "
+                         f"not {' '.join(sorted(expected))}")
+
+    internal = None
+    for number, line in lines[header + 1:end]:
+        if not line or line.startswith("*"):
+            continue
+        for node in _terminals(line.split(), f"{source}:{number}"):
+            if node.upper() == INTERNAL_NODE and internal is None:
+                internal = node
+    if internal is None:
+        raise BenchError(f"{source}: subcircuit {name} has no internal node {INTERNAL_NODE}")
+
+    if internal.upper() not in {port.upper() for port in ports}:
+        ports.append(internal)
+    out = [line for _, line in lines]
+    out[header] = " ".join([fields[0], name, *ports])
+    destination = Path(destination)
+    destination.parent.mkdir(parents=True, exist_ok=True)
+    destination.write_text("\n".join(out) + "\n")
+    return name, ports
+
+
+def slew_levels(stored, vdd, window):
+    # ZN starts at the rail opposite to Z and the disturbance drives it away
+    low, high = window
+    if stored:
+        return "rise", low * vdd, high * vdd
+    return "fall", (1 - low) * vdd, (1 - high) * vdd
+
+
+def deck(cell, name, ports, header, netlist, vdd, corner, holds, slew=None):
+    target = gate(cell)
+    z = OUTPUT_PIN.lower()
+    zn = INTERNAL_NODE.lower()
+    line = Timeline(target.inputs)
+    current, measures, plan = disturb(line, holds, z)
+    names = hold_names(plan)
+
+    # ZN's slew between two levels, for the hand calculation
+    if slew is not None:
+        for index, hold in enumerate(plan):
+            edge, first, second = slew_levels(hold["stored"], vdd, slew)
+            for label, level in (("znfirst", first), ("znsecond", second)):
+                measures.append(f"meas tran {label}{index} when v({zn})={level:.6g} {edge}=1 "
+                                f"td={hold['on']:.4f}n")
+                names.append(f"{label}{index}")
+
+    nodes = " ".join(RAILS.get(port.upper(), port.lower()) for port in ports)
+    text = [
+        f"* hold {target.name} {corner}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"xcell {nodes} {name}",
+        f"vpwr vpwr 0 {vdd:g}",
+        "vgnd vgnd 0 0",
+        f"cload {z} 0 {LOAD_F:g}",
+        *(f"v{pin.lower()} {pin.lower()} 0 pwl({line.pwl(pin, vdd)})" for pin in target.inputs),
+        disturbance_source(current),
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP_PS}p {line.now:.4f}n",
+        *measures,
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(text) + "\n", plan, names
+
+
+def measure(cell, netlist, header, folder, vdd, corner, holds=None, slew=None):
+    target = gate(cell)
+    folder = Path(folder)
+    holds = sequence(target) if holds is None else holds
+    copy = folder / f"{target.name}.zn.spice"
+    name, ports = with_internal_port(netlist, target.name, copy)
+    text, plan, names = deck(target, name, ports, Path(header).resolve(), copy.resolve(), vdd, corner,
+                             holds, slew)
+    output = run_ngspice(folder, text)
+    values = parse_measures(output, names)
+
+    result = held(plan, values)
+    for index, hold in enumerate(result):
+        if abs(hold["z"] - vdd * hold["stored"]) >= RAIL_SHARE * vdd:
+            raise BenchError(f"{target.name} {state_text(hold['values'])} from {hold['stored']}: "
+                             f"Z is at {hold['z']:.3f} V before the disturbance")
+        if slew is not None:
+            _, first, second = slew_levels(hold["stored"], vdd, slew)
+            hold["slew"] = abs(second - first) / (values[f"znsecond{index}"] - values[f"znfirst{index}"])
+    return result
+
+
+def figure(holds, vdd):
+    if not holds:
+        raise BenchError("no hold was measured")
+    return 100 * max(hold["move"] for hold in holds) / vdd
+
+
+def environment():
+    missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
+    settings = {key: os.environ[key] for key in ENVIRONMENT}
+    try:
+        settings["SIGNOFF_VDD"] = float(settings["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {settings['SIGNOFF_VDD']!r}, not a number") from None
+    return settings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m benches.hold")
+    parser.add_argument("cell")
+    arguments = parser.parse_args(argv)
+
+    try:
+        settings = environment()
+        vdd = settings["SIGNOFF_VDD"]
+        holds = measure(arguments.cell, settings["SIGNOFF_NETLIST"], settings["SIGNOFF_HEADER"],
+                        settings["SIGNOFF_DIR"], vdd, settings["SIGNOFF_CORNER"])
+        worst = figure(holds, vdd)
+    except (BenchError, GateError) as error:
+        print(f"benches.hold: {arguments.cell}: {error}", file=sys.stderr)
+        return 1
+
+    for hold in holds:
+        print(f"{state_name(hold)} = {100 * hold['move'] / vdd:.6g}")
+    print(f"dz_pct = {worst:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
