@@ -77,6 +77,7 @@ def _terminals(fields, where):
 def with_internal_port(source, cell, destination):
     # Magic names the internal node zn and keeps it inside the subcircuit, so the
     # copy lists it as a port for the disturbance source to reach.
+    target = gate(cell)
     source = Path(source)
     try:
         text = source.read_text()
@@ -86,18 +87,18 @@ def with_internal_port(source, cell, destination):
     lines = _logical(text)
     header = next((i for i, (_, line) in enumerate(lines)
                    if line.split()[:1] and line.split()[0].lower() == ".subckt"
-                   and line.split()[1:2] and line.split()[1].lower() == cell.lower()), None)
+                   and line.split()[1:2] and line.split()[1].lower() == target.name.lower()), None)
     if header is None:
-        raise BenchError(f"{source}: no .subckt {cell}")
+        raise BenchError(f"{source}: no .subckt {target.name}")
     end = next((i for i in range(header + 1, len(lines))
                 if lines[i][1].split()[:1] and lines[i][1].split()[0].lower() == ".ends"), None)
     if end is None:
-        raise BenchError(f"{source}:{lines[header][0]}: .subckt {cell} has no .ends")
+        raise BenchError(f"{source}:{lines[header][0]}: .subckt {target.name} has no .ends")
 
     fields = lines[header][1].split()
     name, ports = fields[1], fields[2:]
-    expected = set(gate(cell).ports)
-    if {port.upper() for port in ports} != expected:
+    expected = set(target.ports)
+    if {port.upper() for port in ports} - {INTERNAL_NODE} != expected:
         raise BenchError(f"{source}: ports of {name} are {' '.join(ports)}, "
                          f"not {' '.join(sorted(expected))}")
 
@@ -143,7 +144,7 @@ def deck(cell, name, ports, header, netlist, vdd, corner, holds, slew=None):
             edge, first, second = slew_levels(hold["stored"], vdd, slew)
             for label, level in (("znfirst", first), ("znsecond", second)):
                 measures.append(f"meas tran {label}{index} when v({zn})={level:.6g} {edge}=1 "
-                                f"td={hold['on']:.4f}n")
+                                f"from={hold['on']:.4f}n to={hold['off']:.4f}n")
                 names.append(f"{label}{index}")
 
     nodes = " ".join(RAILS.get(port.upper(), port.lower()) for port in ports)
@@ -173,21 +174,27 @@ def measure(cell, netlist, header, folder, vdd, corner, holds=None, slew=None):
     folder = Path(folder)
     holds = sequence(target) if holds is None else holds
     copy = folder / f"{target.name}.zn.spice"
-    name, ports = with_internal_port(netlist, target.name, copy)
+    name, ports = with_internal_port(netlist, target, copy)
     text, plan, names = deck(target, name, ports, Path(header).resolve(), copy.resolve(), vdd, corner,
                              holds, slew)
     output = run_ngspice(folder, text)
     values = parse_measures(output, names)
 
     result = held(plan, values)
-    for index, hold in enumerate(result):
-        if abs(hold["z"] - vdd * hold["stored"]) >= RAIL_SHARE * vdd:
-            raise BenchError(f"{target.name} {state_text(hold['values'])} from {hold['stored']}: "
-                             f"Z is at {hold['z']:.3f} V before the disturbance")
-        if slew is not None:
+    check_stored(target, result, vdd)
+    if slew is not None:
+        for index, hold in enumerate(result):
             _, first, second = slew_levels(hold["stored"], vdd, slew)
             hold["slew"] = abs(second - first) / (values[f"znsecond{index}"] - values[f"znfirst{index}"])
     return result
+
+
+# A hold whose Z was not at its stored value when the current began measured nothing.
+def check_stored(cell, holds, vdd):
+    for hold in holds:
+        if abs(hold["z"] - vdd * hold["stored"]) >= RAIL_SHARE * vdd:
+            raise BenchError(f"{gate(cell).name} {state_text(hold['values'])} from {hold['stored']}: "
+                             f"Z is at {hold['z']:.3f} V before the disturbance")
 
 
 def figure(holds, vdd):
