@@ -16,7 +16,7 @@ The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on th
 | th22_1 | 8 | 10.01 | 12 | 12 |
 | th23_1 | 13 | 16.27 | 18 | 22 |
 
-docs/layout.md describes how the cells are drawn and routed, and docs/sizing.md how their transistors were sized.
+docs/layout.md describes how the cells are drawn and routed, and docs/sizing.md how their transistors were sized. The document Hold bench describes the bench that bounds how far Z moves in every partial assertion.
 
 | port | direction | use |
 |---|---|---|

@@ -13,7 +13,7 @@ The design review of the architecture raised twelve findings. The table gives, f
 | R7 | characterisation cost | none | work order 3 |
 | R8 | energy without input energy | tests/test_sizing.py (test_input_charge_is_cv_on_rising_ramps) checks that the sizing bench counts each input's charge on its rising ramps. | work order 5 for benches/energy.py, the 0 V source bench and the datasheets |
 | R9 | no fast loop for one cell | Every Makefile target that works on cells takes CELLS, and the liberty stage writes one fragment a cell and corner under build/char and merges those of every library cell, which tests/test_liberty.py checks. `signoff run` has no option that narrows it to one cell, so the loop uses `--only`. | work order 3 for characterising one cell into its fragments and for timing the loop on two cores |
-| R10 | a missing hold path goes unnoticed | tests/test_gates.py (test_removed_hold_device_fails_the_pull_down) finds a removed hold device in a CDL, and tests/test_sizing.py (test_missing_hold_device_is_caught) finds it in simulation of the schematic with a disturbance current on ZN. | work order 2 for benches/hold.py on the extracted netlists, the spec:hold row and the th23_hold_removed fault |
+| R10 | a missing hold path goes unnoticed | tests/test_gates.py (test_removed_hold_device_fails_the_pull_down) finds a removed hold device in a CDL, and tests/test_sizing.py (test_missing_hold_device_is_caught) finds it in simulation of the schematic with a disturbance current on ZN. benches/hold.py drives 1 uA into ZN against its stored value in every partial-assertion hold of the extracted netlist at both corners, as the spec rows hold_th22_1 and hold_th23_1 of `signoff run`, and the fault th23_hold_removed, which removes th23_1's four Z-gated devices from its CDL and layout, is caught by spec:hold_th23_1. | covered for th22_1 and th23_1, work order 2 for the rows of th34w2_1 and th22n_1 with their cells |
 | R11 | first cells could never be signed off | signoff/pending carries zunal:liberty, zunal:arcs and zunal:routed. | work order 3 for Liberty, work order 4 for the routed block |
 | R12 | specify delays ignored in simulation | The UDP testbench of zunal/verilog.py runs with zero-delay cells and ends on a fixed sequence, which tests/test_verilog.py runs for every cell. | work order 4 for the block testbench with a fixed count of wavefronts and a watchdog |
 

@@ -1,0 +1,107 @@
+# Hold bench
+
+The hold bench benches/hold.py checks that a cell keeps Z in every partial-assertion state when its internal node ZN is disturbed. It runs on the netlist that `signoff extract` writes, once for each corner, as a command bench of signoff/zunal.toml. In each hold a current source drives 1 uA into ZN against its stored value for 5 ns, and the bench reports how far Z moves.
+
+A floating ZN keeps its charge through a logic step, because an off nfet_01v8 of 0.42 um leaks only about 2 pA at ss_100C_1v60. The logic check therefore passes a cell with no hold path. With 1 uA on ZN, Z moves by less than a millivolt in a cell that holds, and by most of the rail in th23_1 without its hold devices.
+
+## Testbench
+
+The bench copies the cell's subcircuit from $SIGNOFF_NETLIST into its run folder and adds ZN to its ports, since Magic keeps the node, which it names zn, inside the subcircuit. The deck includes $SIGNOFF_HEADER, which carries the models and the temperature of the corner, and the copy. VPB is tied to VPWR and VNB to VGND, and Z drives 5 fF.
+
+The inputs are ideal sources with 100 ps ramps, and they move one at a time, 0.5 ns apart, in pin order. Each hold first stores its value, then moves the inputs to the partial assertion, and then drives ZN.
+
+| step | inputs | length |
+|---|---|---|
+| store 1 | every data input high, RST low | 1.5 ns after the last edge |
+| store 0 | every input low | 1.5 ns after the last edge |
+| partial assertion | the state under test | 1.5 ns after the last edge |
+| disturbance | unchanged, 1 uA into ZN when Z stores 1 and out of ZN when Z stores 0 | 5 ns, with 100 ps ramps |
+| release | unchanged | 1.5 ns |
+| return | every input low | 1.5 ns after the last edge |
+
+The partial-assertion states are the input states, with RST low where the cell has RST, that are neither the set nor the reset condition of the gate table in zunal/gates.py. Every state is held from both stored values.
+
+| cell | partial assertions | holds |
+|---|---|---|
+| th22_1 | one input high | 4 |
+| th23_1 | one input high | 6 |
+| th34w2_1 | A alone, or one or two of B, C and D | 14 |
+| th22n_1 | A or B alone, with RST low | 4 |
+
+Before it writes the deck, the bench replays the sequence on the gate table. It stops when a store step does not force Z to the stored value, or when the way from it to a hold passes through a set or reset.
+
+One ngspice process runs each corner, in batch mode with one thread and a time step of at most 2 ps. A th23_1 run takes about 13 s.
+
+## Figure
+
+For each hold the bench measures Z when the current starts and its highest and lowest value from then until the current has ramped off. The movement is the larger distance of the two from the start. The bench prints one line per hold, named after the state and the stored value, such as `dz_pct_a1b0c0_from1`, and the figure `dz_pct`, the largest movement over all holds as a percentage of the corner's VDD.
+
+| spec row | figure | bound |
+|---|---|---|
+| hold_th22_1 | hold_th22_1.dz_pct | at most 10% at both corners |
+| hold_th23_1 | hold_th23_1.dz_pct | at most 10% at both corners |
+
+The bench exits with an error, and so gives no figure, when a SIGNOFF variable is missing, when the netlist cannot be read or lacks the cell's subcircuit, its .ends, the cell's ports or the node zn, when a line of the subcircuit cannot be read, when ngspice exits non-zero or prints an error, when a measurement is missing, and when Z is more than 10% of VDD away from its stored value as the current starts.
+
+## Results
+
+The figures are from `signoff run signoff/zunal.toml --only spec,faults` at commit 4c37b66, pinned to two cores, which took 28 s of wall time, 14 s of it for the spec check.
+
+| cell | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
+|---|---|---|
+| th22_1 | 0.0154 | 0.0315 |
+| th23_1 | 0.0202 | 0.0386 |
+
+The fault th23_hold_removed removes the four devices of th23_1 that Z gates, from its CDL and its layout. In the same run its copy failed hold_th23_1 with 87.7% at tt_025C_1v80 and 45.3% at ss_100C_1v60. A run of drc, lvs, logic and spec on a copy with the patch applied by hand passed lvs and logic and failed drc and hold_th23_1. The movement of each hold in the fault's run is below.
+
+| hold | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
+|---|---|---|
+| C from 0 | 0.02 | 0.05 |
+| B from 0 | 7.4 | 12.4 |
+| A from 0 | 8.5 | 17.5 |
+| C from 1 | 87.7 | 45.3 |
+| B from 1 | 35.6 | 25.3 |
+| A from 1 | 0.3 | 0.2 |
+
+The current moves 5 fC in each hold. Where devices that are on join other nodes to a floating ZN, its capacitance rises and Z moves much less, so the figure relies on the holds in which ZN stands nearly alone.
+
+## Hand calculation
+
+The test test_zn_slew_matches_the_hand_calculation of tests/test_hold.py compares the bench with I = C dV/dt once, on th23_1's extracted netlist in build/extracted with its four Z-gated devices deleted. In the state A=0 B=1 C=0 from Z high, every device with a diffusion on ZN is off, so ZN is joined to no other node. The bench runs the hold at tt_025C_1v80 with a header of its own that takes the tt section of the combined model library. It measures ZN's slew between 10% and 30% of VDD, 0.18 V to 0.54 V, where Z stays high.
+
+| term | source | fF |
+|---|---|---|
+| wiring | the 15 capacitors of the extracted netlist on zn, whose far nodes a source, a rail or an on device holds, except the 3 aF to s, which floats and is counted the same | 1.960 |
+| nfet junctions | ad, pd and w of the three nfet diffusions on zn, at 0.36 V of reverse bias | 0.658 |
+| pfet junction | ad, pd and w of the pfet diffusion on zn, at 1.44 V of reverse bias | 0.168 |
+| overlaps of the network | (cgdo + cf) w of the same four devices, whose gates the sources hold | 0.340 |
+| inverter overlaps | 2 (cgdo + cf) w of both inverter devices | 0.267 |
+| inverter pfet channel | Cox w (l - 2 dlc), inverted, with its channel tied to VPWR | 0.532 |
+| inverter nfet channel | Cox w (l - 2 dlc) in series with the depletion capacitance of NDEP at twice the Fermi potential | 0.061 |
+| total | | 3.985 |
+
+The junctions follow BSIM4 with permod = 1: area times cjs, perimeter less the gate edge times cjsws, and the gate edge times cjswgs, each scaled by (1 + V/pb) to the power -mj of its own grading, at the middle of the window. The model parameters are those of the bins that ngspice picks for W 0.42 um and L 0.15 um at tt, nshort_model.48 and phighvt_model.48, printed by its showmod command.
+
+| parameter | nfet_01v8 | pfet_01v8_hvt |
+|---|---|---|
+| cjs (F/m2) | 1.35e-3 | 7.461e-4 |
+| cjsws (F/m) | 3.674e-11 | 9.278e-11 |
+| cjswgs (F/m) | 2.382e-10 | 2.479e-10 |
+| mjs, mjsws, mjswgs | 0.44, 0.0009, 0.8 | 0.346, 0.269, 0.704 |
+| pbs, pbsws, pbswgs (V) | 0.729, 0.2, 0.956 | 0.659, 0.742, 1.393 |
+| cgdo (F/m) | 2.449e-10 | 5.932e-11 |
+| cf (F/m) | 1.41e-12 | 1.2e-11 |
+| toxe (nm), epsrox | 4.148, 3.9 | 4.23, 3.9 |
+| dlc (nm) | 9.88 | -2.56 |
+| ndep (cm-3) | 1.7e17 | |
+
+The depletion term takes silicon's permittivity as 11.7 times that of free space, kT/q as 25.69 mV at 25 C, and an intrinsic density of 1e10 cm-3. The nfet gate sits near its threshold in the window, so this term is the roughest of the estimate.
+
+| quantity | value |
+|---|---|
+| predicted slew, 1 uA / 3.985 fF | 0.2509 V/ns |
+| measured slew | 0.2464 V/ns |
+| measured over predicted | 0.982 |
+| test bound | 0.7 to 1.4 |
+
+The wiring alone would predict 0.510 V/ns, a ratio of 0.48, so the device terms are needed for agreement. The figures are from `.venv/bin/python -m pytest -s tests/test_hold.py` at commit ec803dd.
