@@ -85,13 +85,12 @@ def with_internal_port(source, cell, destination):
         raise BenchError(f"cannot read {source}: {error}") from None
 
     lines = _logical(text)
-    header = next((i for i, (_, line) in enumerate(lines)
-                   if line.split()[:1] and line.split()[0].lower() == ".subckt"
-                   and line.split()[1:2] and line.split()[1].lower() == target.name.lower()), None)
+    words = [line.lower().split() + ["", ""] for _, line in lines]
+    header = next((i for i, word in enumerate(words)
+                   if word[0] == ".subckt" and word[1] == target.name.lower()), None)
     if header is None:
         raise BenchError(f"{source}: no .subckt {target.name}")
-    end = next((i for i in range(header + 1, len(lines))
-                if lines[i][1].split()[:1] and lines[i][1].split()[0].lower() == ".ends"), None)
+    end = next((i for i in range(header + 1, len(lines)) if words[i][0] == ".ends"), None)
     if end is None:
         raise BenchError(f"{source}:{lines[header][0]}: .subckt {target.name} has no .ends")
 

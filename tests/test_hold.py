@@ -258,7 +258,7 @@ MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8_hvt"}
 
 def model_parameters(folder, header_path):
     # ngspice prints the parameters of the bin that it picks for W 0.42 um and L 0.15 um
-    lines = [f"* model parameters", f'.include "{header_path}"',
+    lines = ["* model parameters", f'.include "{header_path}"',
              "xn nd ng 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
              "xp pd ng vp vp sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
              "vp vp 0 1.8", "vg ng 0 0.9", "vn nd 0 0.9", "vq pd 0 0.9",
