@@ -45,14 +45,14 @@ The bench exits with an error, and so gives no figure, when a SIGNOFF variable i
 
 ## Results
 
-The figures are from `signoff run signoff/zunal.toml --only spec,faults` at commit 4c37b66, pinned to two cores, which took 28 s of wall time, 14 s of it for the spec check.
+The figures are from `signoff run signoff/zunal.toml --only spec,faults` at commit 11cac4c, pinned to two cores, which took 28 s of wall time, 15 s of it for the spec check and 12 s for the fault.
 
 | cell | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
 |---|---|---|
 | th22_1 | 0.0154 | 0.0315 |
 | th23_1 | 0.0202 | 0.0386 |
 
-The fault th23_hold_removed removes the four devices of th23_1 that Z gates, from its CDL and its layout. In the same run its copy failed hold_th23_1 with 87.7% at tt_025C_1v80 and 45.3% at ss_100C_1v60. A run of drc, lvs, logic and spec on a copy with the patch applied by hand passed lvs and logic and failed drc and hold_th23_1. The movement of each hold in the fault's run is below.
+The fault th23_hold_removed removes the four devices of th23_1 that Z gates, from its CDL and its layout. In the same run its copy failed hold_th23_1 with 87.7% at tt_025C_1v80 and 45.3% at ss_100C_1v60. A run of drc, lvs, logic and spec on a copy of commit 4c37b66, with the patch applied by hand and the fault's build run, passed lvs and logic and failed drc and hold_th23_1. The movement of each hold in the fault's run is below.
 
 | hold | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
 |---|---|---|
