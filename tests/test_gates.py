@@ -4,10 +4,11 @@ from pathlib import Path
 import pytest
 
 from zunal import gates
-from zunal.gates import GATES, GateError, check_schematic, conducts, next_state, read_cdl, rows, states
+from zunal.gates import (GATES, GateError, check_schematic, conducts, next_state, read_cdl, rows, states,
+                         supply_path)
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = ("th22_1", "th23_1")
+DRAWN = ("th22_1", "th23_1", "th22n_1")
 
 
 def cdl_path(cell):
@@ -33,6 +34,7 @@ def test_table_holds_every_cell_of_the_specification():
 def test_device_counts_only_for_drawn_cells():
     assert (GATES["th22_1"].devices_shared, GATES["th22_1"].devices_unshared) == (12, 12)
     assert (GATES["th23_1"].devices_shared, GATES["th23_1"].devices_unshared) == (18, 22)
+    assert (GATES["th22n_1"].devices_shared, GATES["th22n_1"].devices_unshared) == (14, 14)
     assert all(GATES[name].devices_shared is None for name in GATES if name not in DRAWN)
 
 
@@ -143,8 +145,13 @@ def test_pull_up_is_the_complement_of_the_pull_down(cell):
         values = dict(zip(target.inputs + ("Z",), bits))
         down = conducts(schematic, values, "n", "ZN", "VGND")
         up = conducts(schematic, values, "p", "ZN", "VPWR")
+
+        # the networks of th22n_1 do not see RST, which acts in the output stage
         inputs = {pin: values[pin] for pin in target.inputs}
-        assert down == (target.set.evaluate(inputs) or (any(inputs.values()) and values["Z"] == 1))
+        if target.has_reset:
+            inputs["RST"] = 0
+        data = [values[pin] for pin in target.data_inputs]
+        assert down == (target.set.evaluate(inputs) or (any(data) and values["Z"] == 1))
         assert up == (not down)
         seen += 1
     assert seen == 2 ** (len(target.inputs) + 1)
@@ -267,3 +274,113 @@ def test_continuation_lines_are_joined(tmp_path):
     path = rewrite(tmp_path, "th22_1",
                    lambda lines: [line.replace(" L=0.15", "\n+ L=0.15") for line in lines])
     assert len(check_schematic("th22_1", path).devices) == 12
+
+
+# reset stage
+
+def without(name):
+    return lambda lines: [line for line in lines if not line.startswith(name + " ")]
+
+
+def short_reset_pfet(lines):
+    return [line.replace(" x ", " Z ") for line in lines]
+
+
+def test_reset_devices_are_gated_by_rst():
+    schematic = read_cdl(cdl_path("th22n_1"), "th22n_1")
+    named = {device.name: device for device in schematic.devices}
+    assert GATES["th22n_1"].reset_devices == ("MN1", "MP1")
+    assert [named[name].gate for name in GATES["th22n_1"].reset_devices] == ["RST", "RST"]
+    assert [named[name].model for name in ("MN1", "MP1")] == [gates.NFET, gates.PFET]
+    assert all(GATES[name].reset_devices == () for name in GATES if not GATES[name].has_reset)
+
+
+def test_dropped_reset_nfet_leaves_z_high(tmp_path):
+    with pytest.raises(GateError) as caught:
+        check_schematic("th22n_1", rewrite(tmp_path, "th22n_1", without("MN1")))
+    message = str(caught.value)
+    assert "13 devices" in message
+    assert "no reset device MN1" in message
+    assert "the output stage does not give Z=0 at ZN=0 RST=1" in message
+
+
+def test_shorted_reset_pfet_fights_the_reset_nfet(tmp_path):
+    with pytest.raises(GateError, match="the output stage does not give Z=0 at ZN=0 RST=1"):
+        check_schematic("th22n_1", rewrite(tmp_path, "th22n_1", short_reset_pfet))
+
+
+def test_reset_device_on_another_gate_fails(tmp_path):
+    path = rewrite(tmp_path, "th22n_1",
+                   lambda lines: [line.replace("MN1 VGND RST Z", "MN1 VGND A Z") for line in lines])
+    with pytest.raises(GateError, match="reset device MN1 has gate A, not RST"):
+        check_schematic("th22n_1", path)
+
+
+def test_rst_device_missing_from_the_table_fails(tmp_path):
+    path = rewrite(tmp_path, "th22n_1",
+                   lambda lines: [line.replace("MP1 ", "MP8 ") for line in lines])
+    with pytest.raises(GateError, match="MP8 has gate RST but is not a reset device"):
+        check_schematic("th22n_1", path)
+
+
+def test_networks_are_free_while_rst_is_high(tmp_path):
+    # An RST nfet across the pull-down and an RST pfet in series with the pull-up
+    # change ZN only while RST is high, where the output stage holds Z low anyway.
+    def clamp(lines):
+        changed = [line.replace("MP3 VPWR ", "MP3 w ").replace(" B VPWR ", " B w ").replace("MP7 VPWR ", "MP7 w ")
+                   for line in lines]
+        return changed[:-1] + ["MN8 ZN RST VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15",
+                               "MP8 w RST VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15", ".ENDS"]
+
+    with pytest.raises(GateError) as caught:
+        check_schematic("th22n_1", rewrite(tmp_path, "th22n_1", clamp))
+    message = str(caught.value)
+    assert "16 devices" in message and "MN8 has gate RST" in message and "MP8 has gate RST" in message
+    assert "pull-down" not in message and "output stage" not in message
+
+
+# static conduction
+
+def rst_high_paths(schematic):
+    # every value of Z and ZN, a superset of the steady states with RST high
+    found = []
+    for a, b, z, zn in product((0, 1), repeat=4):
+        values = {"A": a, "B": b, "RST": 1, "Z": z, "ZN": zn}
+        if supply_path(schematic, values):
+            found.append(values)
+    return found
+
+
+def test_no_state_with_rst_high_conducts_from_vpwr_to_vgnd():
+    assert rst_high_paths(read_cdl(cdl_path("th22n_1"), "th22n_1")) == []
+
+
+def test_shorted_reset_pfet_conducts_from_vpwr_to_vgnd(tmp_path):
+    schematic = read_cdl(rewrite(tmp_path, "th22n_1", short_reset_pfet), "th22n_1")
+    found = rst_high_paths(schematic)
+    assert {"A": 1, "B": 1, "RST": 1, "Z": 0, "ZN": 0} in found
+    assert all(values["ZN"] == 0 for values in found)
+
+
+def test_supply_path_crosses_both_kinds_of_device(tmp_path):
+    schematic = read_cdl(rewrite(tmp_path, "th22n_1", short_reset_pfet), "th22n_1")
+    values = {"A": 1, "B": 1, "RST": 1, "Z": 0, "ZN": 0}
+    assert supply_path(schematic, values)
+    assert not conducts(schematic, values, "p", "VPWR", "VGND")
+    assert not conducts(schematic, values, "n", "VPWR", "VGND")
+
+
+def test_th22_has_no_supply_path_at_any_value():
+    schematic = read_cdl(cdl_path("th22_1"), "th22_1")
+    for a, b, z, zn in product((0, 1), repeat=4):
+        assert not supply_path(schematic, {"A": a, "B": b, "Z": z, "ZN": zn})
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"A": 1, "B": 1, "RST": 1, "Z": 0}, "no value for net ZN"),
+    ({"A": 1, "B": 1, "RST": 2, "Z": 0, "ZN": 0}, "RST is 2"),
+    ({"A": 1, "B": 1, "RST": 0.5, "Z": 0, "ZN": 0}, "RST is 0.5"),
+])
+def test_supply_path_without_every_gate_value_fails(values, message):
+    with pytest.raises(GateError, match=message):
+        supply_path(read_cdl(cdl_path("th22n_1"), "th22n_1"), values)

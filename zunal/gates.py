@@ -125,6 +125,7 @@ class Gate:
     devices_shared: int | None = None
     devices_unshared: int | None = None
     reset_forces: int | None = None
+    reset_devices: tuple = ()
 
     @property
     def data_inputs(self):
@@ -177,7 +178,8 @@ GATES = {
                        use="sum gate of the NCL full adder"),
         reset_gate("th22n_1", sum_of("A B"), 0, order=2, drive=1,
                    kit_cell="sky130_fd_sc_hd__and3b_1",
-                   use="register bit that resets to NULL"),
+                   use="register bit that resets to NULL",
+                   devices_shared=14, devices_unshared=14, reset_devices=("MN1", "MP1")),
         threshold_gate("th44_1", "ABCD", sum_of("A B C D"), order=6, drive=1,
                        kit_cell="sky130_fd_sc_hd__and4_1", use="completion"),
         threshold_gate("th33_1", "ABC", sum_of("A B C"), order=6, drive=1,
@@ -383,21 +385,19 @@ def read_cdl(path, cell=None):
     return Schematic(name, ports, tuple(devices))
 
 
-def conducts(schematic, values, polarity, start, end):
-    # Devices whose gate has no value are left out, and a path never passes through a
-    # rail or a net that has a value, so the output stage does not join the networks.
-    model = NFET if polarity == "n" else PFET
-    on_level = 1 if polarity == "n" else 0
+def _edges(schematic, values, models):
     edges = {}
     for device in schematic.devices:
-        if device.model != model or device.gate not in values:
+        if device.model not in models or device.gate not in values:
             continue
-        if values[device.gate] != on_level:
+        if values[device.gate] != (1 if device.model == NFET else 0):
             continue
         edges.setdefault(device.drain, set()).add(device.source)
         edges.setdefault(device.source, set()).add(device.drain)
+    return edges
 
-    blocked = set(SUPPLY_PINS) | set(values)
+
+def _reaches(edges, start, end, blocked):
     seen = {start}
     frontier = [start]
     while frontier:
@@ -410,6 +410,28 @@ def conducts(schematic, values, polarity, start, end):
             seen.add(neighbour)
             frontier.append(neighbour)
     return False
+
+
+def conducts(schematic, values, polarity, start, end):
+    # Devices whose gate has no value are left out, and a path never passes through a
+    # rail or a net that has a value, so the output stage does not join the networks.
+    model = NFET if polarity == "n" else PFET
+    edges = _edges(schematic, values, (model,))
+    return _reaches(edges, start, end, set(SUPPLY_PINS) | set(values))
+
+
+def supply_path(schematic, values):
+    # Whether devices of both kinds that are on join VPWR to VGND. Current through a
+    # driven net is still current, so only the rails stop a path, and every gate
+    # needs a value.
+    for device in schematic.devices:
+        if device.gate not in values:
+            raise GateError(f"{schematic.name}: no value for net {device.gate} at the gate of {device.name}")
+    for net, value in values.items():
+        if value not in (0, 1) or isinstance(value, float):
+            raise GateError(f"{schematic.name}: net {net} is {value!r}, not 0 or 1")
+    edges = _edges(schematic, values, (NFET, PFET))
+    return _reaches(edges, "VPWR", "VGND", set(SUPPLY_PINS))
 
 
 def check_schematic(cell, path):
@@ -435,15 +457,33 @@ def check_schematic(cell, path):
         if device.body != BODY[device.model]:
             problems.append(f"{device.name} body is {device.body}, not {BODY[device.model]}")
 
+    problems += _reset_device_problems(target, schematic)
     problems += _network_problems(target, schematic)
     if problems:
         raise GateError(f"{path}: " + "; ".join(problems))
     return schematic
 
 
+def _reset_device_problems(target, schematic):
+    problems = []
+    named = {device.name: device for device in schematic.devices}
+    for name in target.reset_devices:
+        if name not in named:
+            problems.append(f"no reset device {name}")
+        elif named[name].gate != RESET_PIN:
+            problems.append(f"reset device {name} has gate {named[name].gate}, not {RESET_PIN}")
+    for device in schematic.devices:
+        if device.gate == RESET_PIN and device.name not in target.reset_devices:
+            problems.append(f"{device.name} has gate {RESET_PIN} but is not a reset device of the gate table")
+    return problems
+
+
 def _network_problems(target, schematic):
+    # The networks on ZN see the data inputs and Z. A reset gate forces Z in its
+    # output stage, so the networks are held to the table only while RST is low.
     problems = []
     for values in states(target):
+        asserted = target.has_reset and values[RESET_PIN] == 1
         for z in (0, 1):
             gate_values = dict(values, Z=z)
             down = conducts(schematic, gate_values, "n", INTERNAL_NODE, "VGND")
@@ -453,15 +493,23 @@ def _network_problems(target, schematic):
             reset_now = target.reset.evaluate(values)
             expected_down = set_now or (hold1 and z == 1 and not reset_now)
             state = " ".join(f"{pin}={value}" for pin, value in gate_values.items())
-            if down != expected_down:
+            if not asserted and down != expected_down:
                 problems.append(f"pull-down {'conducts' if down else 'is off'} at {state}")
             if up == down:
                 problems.append(f"pull-up is not the complement of the pull-down at {state}")
 
     for high in (0, 1):
-        gate_values = {INTERNAL_NODE: high}
-        output_low = conducts(schematic, gate_values, "n", OUTPUT_PIN, "VGND")
-        output_high = conducts(schematic, gate_values, "p", OUTPUT_PIN, "VPWR")
-        if output_low != bool(high) or output_high == bool(high):
-            problems.append(f"the output stage does not invert {INTERNAL_NODE}={high}")
+        for reset in ((0, 1) if target.has_reset else (None,)):
+            gate_values = {INTERNAL_NODE: high}
+            if reset is not None:
+                gate_values[RESET_PIN] = reset
+            expected = target.reset_forces if reset else 1 - high
+            output_low = conducts(schematic, gate_values, "n", OUTPUT_PIN, "VGND")
+            output_high = conducts(schematic, gate_values, "p", OUTPUT_PIN, "VPWR")
+            if output_low == bool(expected) or output_high != bool(expected):
+                if reset is None:
+                    problems.append(f"the output stage does not invert {INTERNAL_NODE}={high}")
+                else:
+                    problems.append(f"the output stage does not give Z={expected} at "
+                                    f"{INTERNAL_NODE}={high} {RESET_PIN}={reset}")
     return problems
