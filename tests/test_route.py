@@ -55,6 +55,11 @@ def test_library_lists_cells():
     assert LIBRARY, LIBRARY_ERROR
 
 
+def test_library_holds_every_cell_of_the_makefile():
+    line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("LIBRARY_CELLS "))
+    assert sorted(LIBRARY) == sorted(line.partition(":=")[2].split())
+
+
 @pytest.mark.parametrize("name", sorted(LIBRARY) or [pytest.param(None, id="no-library")])
 def test_library_cell_routes(name, runs):
     assert name is not None, LIBRARY_ERROR
