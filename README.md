@@ -1,6 +1,6 @@
 # zunal
 
-zunal is a library of NULL convention logic threshold gates with hysteresis for the SkyWater SKY130 process (sky130A). A threshold gate asserts its output Z once enough of its inputs are asserted, deasserts it only when every input is deasserted, and holds Z in every other input state. Each cell is a static gate with an internal node ZN and an output inverter, and its set and hold networks share transistors.
+zunal is a library of NULL convention logic threshold gates with hysteresis for the SkyWater SKY130 process (sky130A). A threshold gate asserts its output Z once enough of its inputs are asserted, deasserts it only when every input is deasserted, and holds Z in every other input state. Each cell is a static gate with an internal node ZN and an output inverter, and its set and hold networks share transistors. In th22n_1 a NOR of ZN and the reset input RST takes the place of the inverter.
 
 The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on the unithd site, carry the VPWR and VGND rails in met1 on their top and bottom edges, and have every signal pin on li1. No cell contains a well or substrate tap, so the cells are placed in the rows of a sky130_fd_sc_hd block beside the kit's own cells and rely on its tap cell sky130_fd_sc_hd__tapvpwrvgnd_1.
 
@@ -10,17 +10,22 @@ The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on th
 |---|---|---|---|---|
 | th22_1 | A B | A B | all inputs are low | C-element, registers and completion |
 | th23_1 | A B C | A B + A C + B C | all inputs are low | carry gate of the NCL full adder |
+| th22n_1 | A B RST | A B, with RST low | A and B are low, or RST is high | register bit that resets to NULL |
 
 | cell | width (sites) | area (um2) | devices, shared form | devices, unshared form |
 |---|---|---|---|---|
 | th22_1 | 8 | 10.01 | 12 | 12 |
 | th23_1 | 13 | 16.27 | 18 | 22 |
+| th22n_1 | 9 | 11.26 | 14 | 14 |
+
+RST has priority over A and B. While RST is high, Z is low whatever the inputs and the stored value. When RST falls with A and B high, Z rises, and otherwise Z stays low. The reset devices are the nfet MN1, which pulls Z low, and the pfet MP1, which opens the pull-up of Z.
 
 docs/layout.md describes how the cells are drawn and routed, and docs/sizing.md how their transistors were sized.
 
 | port | direction | use |
 |---|---|---|
 | A, B, C | input | threshold inputs |
+| RST | input | reset of th22n_1, active high |
 | Z | output | gate output |
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and substrate, tied by the kit's tap cells |

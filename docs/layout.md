@@ -34,15 +34,21 @@ th23_1 is still drawn by the composer of zunal/channel.py, which the grid compos
 
 ## Cells
 
-The widths, device counts and the met1 inside the rails are read from the layouts built at commit fe18781, and the kit cell's from its GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cell too, and the next column leaves out the capacitance between the rails and the bodies.
+The widths, device counts and the met1 inside the rails of th22_1 and th23_1 are read from the layouts built at commit fe18781, those of th22n_1 from the layout built at commit ba140e3, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
 
 | cell | composer | sites | devices | wiring (fF) | wiring without rails and bodies (fF) | met1 between the rails (um2) | mcons between the rails |
 |---|---|---|---|---|---|---|---|
 | th22_1 | grid | 8 | 12 | 5.07 | 3.27 | 0.28 | 2 |
 | th23_1 | channel | 13 | 18 | 9.39 | 6.68 | 2.46 | 13 |
+| th22n_1 | grid | 9 | 14 | 5.64 | 3.64 | 0.29 | 2 |
 | sky130_fd_sc_hd__maj3_1 | kit | 8 | 14 | 5.07 | 3.31 | 0 | 0 |
+| sky130_fd_sc_hd__and3b_1 | kit | 7 | 10 | 4.38 | 2.73 | 0 | 0 |
 
 th22_1 keeps a short met1 jumper on ZN between the Z and B columns. Before this composer it was 8 sites wide with 5.49 fF of wiring and 1.07 um2 of met1 under 7 mcons, and OpenROAD's detailed router could not reach its pins.
+
+th22n_1 keeps the networks of th22_1 and drives Z with a NOR of ZN and RST, whose two pfets are in series between VPWR and Z. Z therefore ends the p row, the NOR takes the left end of both rows, and the column order is RST ZN Z B A B Z. The Z contacts of the two rows lie on either side of the RST column, so the Z region after RST is lengthened to leave a free track beside the RST poly contact. A met1 jumper joins the ZN contacts of the two rows where Z and B cross on li.
+
+th22n_1 is 9 sites wide, one site over its density goal. At 8 sites the diffusion of its seven columns leaves 120 nm beyond the least region lengths. A seeded search over the 144 column orders that need no diffusion break, with random region lengths and contact places, routed none of more than a thousand layouts at 8 sites, and the layouts that routed at 9 sites lengthened their regions by 345 nm or more in all.
 
 ## Routing test
 
