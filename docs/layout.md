@@ -48,7 +48,7 @@ th22_1 keeps a short met1 jumper on ZN between the Z and B columns. Before this 
 
 th22n_1 keeps the networks of th22_1 and drives Z with a NOR of ZN and RST, whose two pfets are in series between VPWR and Z. Z therefore ends the p row, the NOR takes the left end of both rows, and the column order is RST ZN Z B A B Z. The Z contacts of the two rows lie on either side of the RST column, so the Z region after RST is lengthened to leave a free track beside the RST poly contact. A met1 jumper joins the ZN contacts of the two rows where Z and B cross on li.
 
-th22n_1 is 9 sites wide, one site over its density goal. At 8 sites the diffusion of its seven columns leaves 120 nm beyond the least region lengths. A seeded search over the 144 column orders that need no diffusion break, with random region lengths and contact places, routed none of more than a thousand layouts at 8 sites, and the layouts that routed at 9 sites lengthened their regions by 345 nm or more in all.
+th22n_1 is 9 sites wide, one site over its density goal. At 8 sites the diffusion of its seven columns leaves 120 nm beyond the least region lengths. A seeded search over the 144 column orders and row nets of the shared form that need no diffusion break, with random region lengths and contact places and 30 to 60 rounds of negotiation, routed none of more than a thousand layouts at 8 sites, and the layouts that routed at 9 sites lengthened their regions by 345 nm or more in all.
 
 ## Routing test
 
