@@ -7,7 +7,7 @@ from zunal import gates
 from zunal.gates import GATES, GateError, check_schematic, conducts, next_state, read_cdl, rows, states
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = ("th22_1", "th23_1")
+DRAWN = ("th22_1", "th23_1", "th34w2_1")
 
 
 def cdl_path(cell):
@@ -33,6 +33,7 @@ def test_table_holds_every_cell_of_the_specification():
 def test_device_counts_only_for_drawn_cells():
     assert (GATES["th22_1"].devices_shared, GATES["th22_1"].devices_unshared) == (12, 12)
     assert (GATES["th23_1"].devices_shared, GATES["th23_1"].devices_unshared) == (18, 22)
+    assert (GATES["th34w2_1"].devices_shared, GATES["th34w2_1"].devices_unshared) == (22, 30)
     assert all(GATES[name].devices_shared is None for name in GATES if name not in DRAWN)
 
 
