@@ -3,7 +3,7 @@ SHELL := bash
 .DEFAULT_GOAL := library
 .DELETE_ON_ERROR:
 
-LIBRARY_CELLS := th22_1 th23_1
+LIBRARY_CELLS := th22_1 th23_1 th34w2_1
 CELLS ?= $(LIBRARY_CELLS)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 KIT := sky130_fd_sc_hd
