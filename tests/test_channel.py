@@ -5,7 +5,7 @@ from zunal import channel, layout
 from zunal.channel import LI, M1, Channel, Net, RoutingError, Terminal, route
 
 LAYERS = {channel.LI: "locali", channel.M1: "metal1"}
-TH23 = layout.build("th23_1")
+CELLS = {name: layout.build(name) for name in ("th23_1", "th34w2_1")}
 
 
 def connected(net, channel):
@@ -132,8 +132,9 @@ def test_net_cannot_pass_through_another_nets_gate_column():
         route(channel, nets)
 
 
-def test_each_routing_net_is_one_piece_of_its_own():
-    cell = TH23
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_each_routing_net_is_one_piece_of_its_own(name):
+    cell = CELLS[name]
     pieces = Pieces(cell)
     xs, levels = cell.routing["xs"], cell.routing["levels"]
     found = {}
@@ -150,8 +151,9 @@ def test_each_routing_net_is_one_piece_of_its_own():
     assert len(set.union(*found.values())) == len(found)
 
 
-def test_every_pin_has_a_node_clear_of_other_met1():
-    cell = TH23
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_every_pin_has_a_node_clear_of_other_met1(name):
+    cell = CELLS[name]
     nets = cell.routing["nets"]
     met1 = {(i, k): net.name for net in nets for layer, i, k in net.nodes if layer == channel.M1}
     for net in nets:

@@ -19,7 +19,7 @@ def test_udp_follows_the_gate_table(tmp_path, cell, defines):
     assert compare(cell, results) == []
 
 
-@pytest.mark.parametrize("cell", ["th22_1", "th23_1"])
+@pytest.mark.parametrize("cell", ["th22_1", "th23_1", "th34w2_1"])
 def test_committed_model_follows_the_gate_table(tmp_path, cell):
     results = simulate(cell, ROOT / "verilog" / f"{cell}.v", tmp_path)
     assert compare(cell, results) == []
