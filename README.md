@@ -10,17 +10,19 @@ The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on th
 |---|---|---|---|---|
 | th22_1 | A B | A B | all inputs are low | C-element, registers and completion |
 | th23_1 | A B C | A B + A C + B C | all inputs are low | carry gate of the NCL full adder |
+| th34w2_1 | A B C D | A B + A C + A D + B C D | all inputs are low | sum gate of the NCL full adder |
 
 | cell | width (sites) | area (um2) | devices, shared form | devices, unshared form |
 |---|---|---|---|---|
 | th22_1 | 8 | 10.01 | 12 | 12 |
 | th23_1 | 13 | 16.27 | 18 | 22 |
+| th34w2_1 | 18 | 22.52 | 22 | 30 |
 
 docs/layout.md describes how the cells are drawn and routed, and docs/sizing.md how their transistors were sized.
 
 | port | direction | use |
 |---|---|---|
-| A, B, C | input | threshold inputs |
+| A, B, C, D | input | threshold inputs, A with weight 2 in th34w2_1 |
 | Z | output | gate output |
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and substrate, tied by the kit's tap cells |
