@@ -316,5 +316,5 @@ def test_fragment_older_than_its_lef_fails(lef_dir, tmp_path):
 
 def test_fragment_of_a_cell_without_its_cdl_fails(lef_dir, tmp_path):
     with pytest.raises(layout.LayoutError, match="cannot read"):
-        liberty.write_fragment(CORNER, lef_dir, tmp_path / "char", "th34w2_1")
-    assert not liberty.fragment_path(tmp_path / "char", "th34w2_1", CORNER).exists()
+        liberty.write_fragment(CORNER, lef_dir, tmp_path / "char", "th44_1")
+    assert not liberty.fragment_path(tmp_path / "char", "th44_1", CORNER).exists()
