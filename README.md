@@ -16,7 +16,7 @@ The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on th
 |---|---|---|---|---|
 | th22_1 | 8 | 10.01 | 12 | 12 |
 | th23_1 | 13 | 16.27 | 18 | 22 |
-| th34w2_1 | 18 | 22.52 | 22 | 30 |
+| th34w2_1 | 20 | 25.02 | 22 | 30 |
 
 docs/layout.md describes how the cells are drawn and routed, and docs/sizing.md how their transistors were sized.
 

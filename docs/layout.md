@@ -32,17 +32,17 @@ The poly contacts of adjacent columns must be two levels apart unless the region
 
 th23_1 is still drawn by the composer of zunal/channel.py, which the grid composer replaces. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions that th23_1 takes after its second and fourth regions. The grid router has not routed th23_1 in any column order tried from 11 to 15 sites, so th23_1 keeps this layout until one is found.
 
-th34w2_1 is drawn by this composer as well, in the column order B C D B C D Z A A Z ZN, 18 sites wide with eight spare positions. The channel router found no clash-free routing for the orders and spare positions tried at 14 to 17 sites.
+th34w2_1 is drawn by this composer as well, in the column order A Z Z A B C D C D B ZN, 20 sites wide with twelve spare positions. Its pull-down places the parallel B, C and D devices next to ZN, so that the node between the parallel groups stays off ZN while the gate resets. An 18-site order with A and Z next to ZN routed, but its Z fell too late after reset at ss_100C_1v60. The channel router found no clash-free routing for the orders and spare positions tried at 14 to 17 sites.
 
 ## Cells
 
-The widths, device counts and the met1 inside the rails are read from the layouts built at commit fe18781, and the kit cell's from its GDS. The figures of th34w2_1 are read from its layout at commit 9ea2bb7. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cell too, and the next column leaves out the capacitance between the rails and the bodies.
+The widths, device counts and the met1 inside the rails are read from the layouts built at commit fe18781, and the kit cell's from its GDS. The figures of th34w2_1 are read from its layout at commit 7d6d9d6. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cell too, and the next column leaves out the capacitance between the rails and the bodies.
 
 | cell | composer | sites | devices | wiring (fF) | wiring without rails and bodies (fF) | met1 between the rails (um2) | mcons between the rails |
 |---|---|---|---|---|---|---|---|
 | th22_1 | grid | 8 | 12 | 5.07 | 3.27 | 0.28 | 2 |
 | th23_1 | channel | 13 | 18 | 9.39 | 6.68 | 2.46 | 13 |
-| th34w2_1 | channel | 18 | 22 | 11.70 | 8.08 | 2.03 | 11 |
+| th34w2_1 | channel | 20 | 22 | 13.40 | 9.51 | 3.47 | 12 |
 | sky130_fd_sc_hd__maj3_1 | kit | 8 | 14 | 5.07 | 3.31 | 0 | 0 |
 
 th22_1 keeps a short met1 jumper on ZN between the Z and B columns. Before this composer it was 8 sites wide with 5.49 fF of wiring and 1.07 um2 of met1 under 7 mcons, and OpenROAD's detailed router could not reach its pins.
