@@ -11,12 +11,14 @@ The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on th
 | th22_1 | A B | A B | all inputs are low | C-element, registers and completion |
 | th23_1 | A B C | A B + A C + B C | all inputs are low | carry gate of the NCL full adder |
 | th22n_1 | A B RST | A B, with RST low | A and B are low, or RST is high | register bit that resets to NULL |
+| th34w2_1 | A B C D | A B + A C + A D + B C D | all inputs are low | sum gate of the NCL full adder |
 
 | cell | width (sites) | area (um2) | devices, shared form | devices, unshared form |
 |---|---|---|---|---|
 | th22_1 | 8 | 10.01 | 12 | 12 |
 | th23_1 | 13 | 16.27 | 18 | 22 |
 | th22n_1 | 9 | 11.26 | 14 | 14 |
+| th34w2_1 | 20 | 25.02 | 22 | 30 |
 
 RST has priority over A and B. While RST is high, Z is low whatever the inputs and the stored value. When RST falls with A and B high, Z rises, and otherwise Z stays low. The reset devices are the nfet MN1, which pulls Z low, and the pfet MP1, which opens the pull-up of Z.
 
@@ -24,7 +26,7 @@ doc/layout.md describes how the cells are drawn and routed, and doc/sizing.md ho
 
 | port | direction | use |
 |---|---|---|
-| A, B, C | input | threshold inputs |
+| A, B, C, D | input | threshold inputs, A with weight 2 in th34w2_1 |
 | RST | input | reset of th22n_1, active high |
 | Z | output | gate output |
 | VPWR, VGND | supply | met1 rails |
