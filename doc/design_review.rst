@@ -1,0 +1,99 @@
+Design review
+=============
+
+The architecture was reviewed twice before it was built. The first round raised R1 to R12, and the second, after work order 1, raised R13 to R17. A separate reading of the plan raised one case, the two-register loop, which is the same finding as R13. Each row gives the case that fails without the fix, its severity, the fix, and the test or run that covers it now, or the work order that will. A finding is marked covered only where that test or run checks the whole of its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Port text on the pin datatypes, and no VPB or VNB label, fail the XOR test against Magic on every cell.
+     - high
+     - The gdstk writer follows Magic's text and pin layers, and the .mag carries nwell and pwell labels for VPB and VNB.
+     - tests/test_magic_xor.py compares every layer, text and position for every cell (also ``make xor``). The lef and lvs checks of ``signoff run`` find VPB and VNB among the ports. Covered.
+   * - R2
+     - The stage budgets came to well over 60 minutes on two cores.
+     - high
+     - Every stage is budgeted for two cores and timed by a run pinned to two cores.
+     - doc/budget.md gives the stage times of ``.ci/run`` pinned to two cores. Open for characterisation, the block flow and the energy benches, which are not built (work orders 3 to 5), and for ``make compare`` (work order 8).
+   * - R3
+     - RST written as positive unate fails the liberty check on th22n_1.
+     - medium
+     - The sense and edges of each arc come from the gate table.
+     - tests/test_gates.py (test_reset_has_priority) and tests/test_liberty.py (test_reset_row_covers_every_data_state) check the reset rows. The arcs come in work order 3.
+   * - R4
+     - A cell that the block does not use fails the routed check.
+     - high
+     - block/csa_row.py names a use for every cell, and a test reads the netlists for each.
+     - Work order 4, with the later cells in work orders 6 and 7.
+   * - R5
+     - A free-running ring never lets the Verilog testbench end and swamps the block energy.
+     - high
+     - The token loop advances only on the block's handshakes, and energy is integrated over whole cycles between quiet states.
+     - Work order 7 for the loop, work order 8 for the block energy.
+   * - R6
+     - A stale committed Verilog view was overwritten before sign-off compared it.
+     - medium
+     - Verilog is built into build/verilog and compared by the rebuilt check.
+     - The rebuilt check of ``signoff run``, and tests/test_verilog.py on the UDP of every cell and stored value. Covered for the UDP. The specify delays come in work order 3.
+   * - R7
+     - Characterisation on a 7 by 7 grid with 176 model loads took about 96 core-minutes.
+     - medium
+     - One ngspice process a cell and corner on a 5 by 5 grid, side states probed at the grid's corners.
+     - Work order 3.
+   * - R8
+     - Ideal input sources leave out about 13 fJ of a th23 cycle.
+     - medium
+     - Each input source's charge on its rising ramps counts, for zunal and kit cells alike.
+     - tests/test_sizing.py (test_input_charge_is_cv_on_rising_ramps) on the sizing bench. benches/energy.py comes in work order 5.
+   * - R9
+     - Touching one cell took about 2.5 hours on two cores.
+     - low
+     - Targets take CELLS, and Liberty is merged from per-cell fragments.
+     - tests/test_liberty.py on the fragments and the merge. Timing the one-cell loop with characterisation comes in work order 3.
+   * - R10
+     - With th23_1's hold devices removed, ZN floats in a partial assertion, keeps its charge through each logic step, and the logic check passes.
+     - high
+     - benches/hold.py drives 1 uA into ZN against its stored value in every partial-assertion hold of the extracted netlist, and Z may move by at most 10% of VDD.
+     - The spec rows hold_th22_1, hold_th23_1, hold_th34w2_1 and hold_th22n_1 of ``signoff run`` at both corners. The fault th23_hold_removed fails spec:hold_th23_1. tests/test_hold.py compares the bench's slew with I = C dV/dt. Covered.
+   * - R11
+     - The first cells fail liberty, arcs and routed until Liberty and a block exist, and a locked list cannot gain rows later.
+     - high
+     - Liberty comes in work order 3 and the one-bit block in work order 4, and the locked list carries the rows until then.
+     - signoff/pending holds zunal:liberty, zunal:arcs and zunal:routed.
+   * - R12
+     - Icarus Verilog ignores specify delays, so a loop without a handshake spins at zero delay.
+     - medium
+     - Every testbench finishes with zero-delay cells after a fixed count of wavefronts, with a watchdog.
+     - The UDP testbench of zunal/verilog.py ends on a fixed sequence (tests/test_verilog.py). The block testbench comes in work order 4.
+   * - R13
+     - In a loop of two registers, one holding DATA and one NULL, each waits for the other to change first, and letting either move first loses the token. This is also case 1 of the separate reading.
+     - high
+     - Three dual-rail register stages, the first reset to DATA and two to NULL, with one acknowledge gated by the environment, and a testbench that counts the token's passes.
+     - Not built. Work order 7, whose row plan:block:accumulator_4bit in signoff/pending carries the rule.
+   * - R14
+     - A ring that feeds only itself is removed by synthesis and floorplan, so th22d_1 leaves the routed block.
+     - high
+     - The ring holds the stored sum and carry of an accumulator, which leave as ports S and C.
+     - Work order 7.
+   * - R15
+     - All eight carries of a carry-save row have equal loads, so a rule by position places th23_2 everywhere and th23_1 nowhere.
+     - medium
+     - A load rule from the typical Liberty places each _2 cell, and a _2 cell that no net calls for goes on the pending list.
+     - Work order 7 (plan:block:drive_rule).
+   * - R16
+     - Releasing RST with the inputs that set the gate moves Z, and with fall tables only on th22n_1 that edge is not timed.
+     - medium
+     - RST keeps its sense with both edges from the gate table, and the logic vectors include both release cases.
+     - The logic check of ``signoff run`` on th22n_1 at both corners, with vectors from zunal/vectors.py that release RST with A and B in all four states. tests/test_vectors.py requires every release. The arcs come in work order 3.
+   * - R17
+     - Timing-driven placement removes the designed buffers, so the routed fan-out is not the designed one.
+     - low
+     - The flow runs with GPL_TIMING_DRIVEN=0, and the every-cell test reads the routed netlist too.
+     - Work order 4.

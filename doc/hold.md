@@ -40,19 +40,23 @@ For each hold the bench measures Z when the current starts and its highest and l
 |---|---|---|
 | hold_th22_1 | hold_th22_1.dz_pct | at most 10% at both corners |
 | hold_th23_1 | hold_th23_1.dz_pct | at most 10% at both corners |
+| hold_th22n_1 | hold_th22n_1.dz_pct | at most 10% at both corners |
+| hold_th34w2_1 | hold_th34w2_1.dz_pct | at most 10% at both corners |
 
 The bench exits with an error, and so gives no figure, when a SIGNOFF variable is missing, when the netlist cannot be read or lacks the cell's subcircuit, its .ends, the cell's ports or the node zn, when a line of the subcircuit cannot be read, when ngspice exits non-zero or prints an error, when a measurement is missing, and when Z is more than 10% of VDD away from its stored value as the current starts.
 
 ## Results
 
-The figures are from `signoff run signoff/zunal.toml --only spec,faults` at commit 11cac4c, pinned to two cores, which took 28 s of wall time, 15 s of it for the spec check and 12 s for the fault.
+The figures are from `signoff run signoff/zunal.toml` at commit 522a4f5, pinned to four cores, in which the spec check took 43 s for the four cells.
 
 | cell | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
 |---|---|---|
 | th22_1 | 0.0154 | 0.0315 |
 | th23_1 | 0.0202 | 0.0386 |
+| th22n_1 | 0.0142 | 0.0312 |
+| th34w2_1 | 0.0197 | 0.0364 |
 
-The fault th23_hold_removed removes the four devices of th23_1 that Z gates, from its CDL and its layout. In the same run its copy failed hold_th23_1 with 87.7% at tt_025C_1v80 and 45.3% at ss_100C_1v60. A run of drc, lvs, logic and spec on a copy of commit 4c37b66, with the patch applied by hand and the fault's build run, passed lvs and logic and failed drc and hold_th23_1. The movement of each hold in the fault's run is below.
+The fault th23_hold_removed removes the four devices of th23_1 that Z gates, from its CDL and its layout. In `signoff run signoff/zunal.toml --only spec,faults` at commit 11cac4c, pinned to two cores, its copy failed hold_th23_1 with 87.7% at tt_025C_1v80 and 45.3% at ss_100C_1v60. A run of drc, lvs, logic and spec on a copy of commit 4c37b66, with the patch applied by hand and the fault's build run, passed lvs and logic and failed drc and hold_th23_1. The movement of each hold in the fault's run is below.
 
 | hold | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
 |---|---|---|
