@@ -22,7 +22,7 @@ The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on th
 
 RST has priority over A and B. While RST is high, Z is low whatever the inputs and the stored value. When RST falls with A and B high, Z rises, and otherwise Z stays low. The reset devices are the nfet MN1, which pulls Z low, and the pfet MP1, which opens the pull-up of Z.
 
-doc/layout.md describes how the cells are drawn and routed, and doc/sizing.md how their transistors were sized. The document Hold bench describes the bench that bounds how far Z moves in every partial assertion.
+doc/layout.md describes how the cells are drawn and routed, and doc/sizing.md how their transistors were sized. doc/hold.md describes the bench that bounds how far Z moves in every partial assertion, doc/design_review.rst keeps the findings of the design review with the test or run that covers each, and doc/budget.md gives the stage times of CI.
 
 | port | direction | use |
 |---|---|---|
@@ -104,3 +104,13 @@ The liberty stage writes one fragment for each cell of CELLS and each corner, an
 signoff/pending lists what is not met yet, one row each with its reason, and CI prints it at the end of every run. The file is locked together with the limits, so rows are removed or narrowed as work is finished, and the only rows that can be added record a fault of `signoff` itself.
 
 While a cell is being drawn, `signoff run signoff/zunal.toml --only drc,lvs,lef` judges the drawn checks alone. Such a run ends in SIGNOFF PARTIAL at best.
+
+The logic check runs the vectors of each [[cell]] entry, which `python -m zunal.vectors CELL` writes. They move one input a step and visit every input state from both stored values, so every partial assertion is held from Z high and from Z low, and on a reset cell RST is released with the data inputs in every state. A test checks the vectors of every library cell against the gate table.
+
+The spec check runs the hold bench on each cell, and the faults check plants the three faults of tests/faults/ in a copy of the project.
+
+| fault | patch | must fail |
+|---|---|---|
+| th23_hold_removed | removes the four Z-gated devices of th23_1 | spec:hold_th23_1 |
+| th34w2_weight_swapped | exchanges A and B at the devices of th34w2_1 | logic |
+| th22n_reset_dropped | removes the RST nfet of th22n_1 | logic |
