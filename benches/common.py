@@ -100,6 +100,18 @@ def disturbance_source(current):
     return f"izn 0 {INTERNAL_NODE.lower()} pwl({' '.join(current)})"
 
 
+def control(line, measures):
+    return [
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP_PS}p {line.now:.4f}n",
+        *measures,
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
 def hold_names(plan):
     return [f"{kind}{index}" for index in range(len(plan)) for kind in ("zhold", "zmax", "zmin")]
 

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from benches.common import (LOAD_F, STEP_PS, BenchError, Timeline, disturb, disturbance_source,
+from benches.common import (LOAD_F, BenchError, Timeline, control, disturb, disturbance_source,
                             entry_state, hold_names, hold_states, held, parse_measures, run_ngspice)
 from zunal.gates import INTERNAL_NODE, OUTPUT_PIN, GateError, gate, next_state
 
@@ -157,13 +157,7 @@ def deck(cell, name, ports, header, netlist, vdd, corner, holds, slew=None):
         f"cload {z} 0 {LOAD_F:g}",
         *(f"v{pin.lower()} {pin.lower()} 0 pwl({line.pwl(pin, vdd)})" for pin in target.inputs),
         disturbance_source(current),
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP_PS}p {line.now:.4f}n",
-        *measures,
-        "quit",
-        ".endc",
-        ".end",
+        *control(line, measures),
     ]
     return "\n".join(text) + "\n", plan, names
 

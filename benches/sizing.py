@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass, field
 from itertools import product
 from pathlib import Path
 
-from benches.common import (LOAD_F, RAMP_NS, SETTLE_NS, SLOT_NS, STEP_PS, BenchError, Timeline,
+from benches.common import (LOAD_F, RAMP_NS, SETTLE_NS, SLOT_NS, BenchError, Timeline, control,
                             disturb, disturbance_source, hold_names, hold_states, held,
                             parse_measures, run_ngspice)
 from zunal.gates import INTERNAL_NODE, NFET, OUTPUT_PIN, GateError, gate, next_state, read_cdl
@@ -166,15 +166,7 @@ def deck(schematic, inputs, corner_data, holds=(), load=LOAD_F, candidate=None, 
     ]
     if holds:
         text.append(disturbance_source(current))
-    text += [
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP_PS}p {line.now:.4f}n",
-        *measures,
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    text += control(line, measures)
     return "\n".join(text) + "\n", plan
 
 
