@@ -35,9 +35,7 @@ def runs(tmp_path_factory):
     unblocked = out / "th23_1_unblocked.lef"
     unblocked.write_text("".join(line for line in BLOCKED.read_text().splitlines(True) if not blocks(line)))
 
-    cells = {("cell", name): Cell(name, lef) for name, lef in LIBRARY.items()}
-    cells["blocked"] = Cell("th23_1_blocked", BLOCKED)
-    cells["unblocked"] = Cell("th23_1_blocked", unblocked)
+    cells = {"blocked": Cell("th23_1_blocked", BLOCKED), "unblocked": Cell("th23_1_blocked", unblocked)}
     platform = route.read_platform()
     threads = max(1, route.cpus() // (len(cells) + 1))
     control = [sys.executable, "-m", "zunal.route", "--kit", CONTROL, "--out", str(out), "--jobs", "1"]
@@ -49,7 +47,7 @@ def runs(tmp_path_factory):
         yield futures
 
 
-# library cells
+# library cells, which `make route` routes from the built LEF views
 
 def test_library_lists_cells():
     assert LIBRARY, LIBRARY_ERROR
@@ -58,16 +56,6 @@ def test_library_lists_cells():
 def test_library_holds_every_cell_of_the_makefile():
     line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("LIBRARY_CELLS "))
     assert sorted(LIBRARY) == sorted(line.partition(":=")[2].split())
-
-
-@pytest.mark.parametrize("name", sorted(LIBRARY) or [pytest.param(None, id="no-library")])
-def test_library_cell_routes(name, runs):
-    assert name is not None, LIBRARY_ERROR
-    result = runs["cell", name].result()
-    if not result.passed:
-        pytest.fail(result.message(), pytrace=False)
-    assert result.violations == []
-    assert result.cell == name
 
 
 def test_control_cell_routes_from_the_command_line(runs):
