@@ -55,4 +55,4 @@ th22n_1 is 9 sites wide, one site over its density goal. At 8 sites the diffusio
 
 ## Routing test
 
-`make route` places each library cell twice, once in each row orientation, between sky130_fd_sc_hd__tapvpwrvgnd_1, inv_1 and nand2_1 neighbours on both sides, ties every signal pin to a port, and routes the design with OpenROAD's global and detailed routers on the sky130hd platform's tracks and layers. A cell passes when detailed routing ends with no violation and every signal net routed. tests/test_route.py runs the same check on the committed LEF views.
+`make route` places each library cell twice, once in each row orientation, between sky130_fd_sc_hd__tapvpwrvgnd_1, inv_1 and nand2_1 neighbours on both sides, ties every signal pin to a port, and routes the design with OpenROAD's global and detailed routers on the sky130hd platform's tracks and layers. A cell passes when detailed routing ends with no violation and every signal net routed. CI runs it on the built LEF views, which the rebuilt check of `signoff run` holds equal to the committed ones. tests/test_route.py runs the check on a copy of th23_1's LEF whose obstructions cover pin A, which must fail, on the same copy without them, which must pass, and on sky130_fd_sc_hd__maj3_1 from the command line.
