@@ -32,7 +32,7 @@ The poly contacts of adjacent columns must be two levels apart unless the region
 
 th23_1 is still drawn by the composer of zunal/channel.py, which the grid composer replaces. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions that th23_1 takes after its second and fourth regions. The grid router has not routed th23_1 in any column order tried from 11 to 15 sites, so th23_1 keeps this layout until one is found.
 
-th34w2_1 is drawn by this composer as well, in the column order A Z Z A B C D C D B ZN, 20 sites wide with twelve spare positions. Its pull-down places the parallel B, C and D devices next to ZN, so that the node between the parallel groups stays off ZN while the gate resets. An 18-site order with A and Z next to ZN routed, but its Z fell too late after reset at ss_100C_1v60. The channel router found no clash-free routing for the orders and spare positions tried at 14 to 17 sites.
+th34w2_1 is drawn by this composer as well, in the column order A Z Z A B C D C D B ZN, 20 sites wide with twelve spare positions. Its pull-down places the parallel B, C and D devices next to ZN, so that the node between the parallel groups stays off ZN while the gate resets. An 18-site order with A and Z next to ZN routed, but its Z fell too late after reset at ss_100C_1v60. The channel router found no clash-free routing for the orders and spare positions tried at 14 to 17 sites. A 16-site layout of the grid composer, 20.02 um2 with 11.10 fF of wiring, passed drc, abutment, lvs, pex, lef and original but failed the logic check at ss_100C_1v60 in the same way, with Z at 0.87 V 1.8 ns after the last input fell, so it is not in the library. A narrower th34w2_1 needs a faster reset path first.
 
 ## Cells
 
