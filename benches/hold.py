@@ -1,14 +1,20 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
-from benches.common import (LOAD_F, BenchError, Timeline, control, disturb, disturbance_source,
-                            entry_state, hold_names, hold_states, held, parse_measures, run_ngspice)
+from benches.common import (LOAD_F, STATIC_CURRENT_A, STATIC_SHUNT_OHM, BenchError, Timeline, control,
+                            disturb, disturbance_source, entry_state, hold_names, hold_states, held,
+                            parse_measures, run_ngspice)
 from zunal.gates import INTERNAL_NODE, OUTPUT_PIN, GateError, gate, next_state
 
 RAIL_SHARE = 0.1
 RAILS = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+# ngspice falls back to gmin stepping, source stepping and then a transient from
+# zero, none of which keeps the node-set, and still exits 0, so any of its notes
+# on these is an error.
+NOT_CONVERGED = re.compile(r"gmin stepping|source stepping|transient op|singular|converge|abort|fail", re.I)
 ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 
 
@@ -46,9 +52,9 @@ def state_text(values):
     return " ".join(f"{pin}={value}" for pin, value in values.items())
 
 
-def state_name(hold):
+def state_name(hold, prefix="dz_pct"):
     bits = "".join(f"{pin.lower()}{value}" for pin, value in hold["values"].items())
-    return f"dz_pct_{bits}_from{hold['stored']}"
+    return f"{prefix}_{bits}_from{hold['stored']}"
 
 
 def _logical(text):
@@ -190,6 +196,84 @@ def check_stored(cell, holds, vdd):
                              f"Z is at {hold['z']:.3f} V before the disturbance")
 
 
+def static_deck(cell, name, ports, header, netlist, vdd, corner, holds):
+    target = gate(cell)
+    text = [
+        f"* static hold {target.name} {corner}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"vpwr vpwr 0 {vdd:g}",
+        "vgnd vgnd 0 0",
+        # Give every node 1 Tohm to ground, at most 1.8 pA against the 10 nA, since
+        # Newton from the node-set did not settle th34w2_1 at tt_025C_1v80, where
+        # off devices leave internal nodes floating.
+        f".options rshunt={STATIC_SHUNT_OHM:g}",
+    ]
+    plan, names, lets = [], [], []
+
+    # one instance a hold, started from its stored value
+    for index, (values, stored) in enumerate(holds):
+        prefix = f"h{index}_"
+        z = prefix + OUTPUT_PIN.lower()
+        zn = prefix + INTERNAL_NODE.lower()
+        nodes = " ".join(RAILS.get(port.upper(), prefix + port.lower()) for port in ports)
+        amps = STATIC_CURRENT_A if stored else -STATIC_CURRENT_A
+        text += [
+            f"xh{index} {nodes} {name}",
+            *(f"vh{index}{pin.lower()} {prefix}{pin.lower()} 0 dc {vdd * values[pin]:g}"
+              for pin in target.inputs),
+            f"ch{index} {z} 0 {LOAD_F:g}",
+            f"ih{index} 0 {zn} dc {amps:g}",
+            f".nodeset v({zn})={vdd * (1 - stored):g} v({z})={vdd * stored:g}",
+        ]
+        lets += [f"let z{index} = v({z})", f"let zn{index} = v({zn})"]
+        names += [f"z{index}", f"zn{index}"]
+        plan.append({"values": values, "stored": stored})
+
+    text += [
+        ".control",
+        "set num_threads=1",
+        "op",
+        *lets,
+        *(f"print {vector}" for vector in names),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(text) + "\n", plan, names
+
+
+def static_text(cell, netlist, header, folder, vdd, corner, holds=None):
+    target = gate(cell)
+    holds = sequence(target) if holds is None else holds
+    copy = Path(folder) / f"{target.name}.zn.spice"
+    name, ports = with_internal_port(netlist, target, copy)
+    return static_deck(target, name, ports, Path(header).resolve(), copy.resolve(), vdd, corner, holds)
+
+
+def settled(plan, names, output, vdd):
+    for line in output.splitlines():
+        if NOT_CONVERGED.search(line):
+            raise BenchError(f"no operating point: {line.strip()}")
+    values = parse_measures(output, names)
+
+    result = []
+    for index, hold in enumerate(plan):
+        z, zn = values[f"z{index}"], values[f"zn{index}"]
+        result.append(dict(hold, z=z, zn=zn, move=abs(z - vdd * hold["stored"]),
+                           zn_move=abs(zn - vdd * (1 - hold["stored"]))))
+    return result
+
+
+def solve(folder, text, plan, names, vdd):
+    return settled(plan, names, run_ngspice(folder, text), vdd)
+
+
+def measure_static(cell, netlist, header, folder, vdd, corner, holds=None):
+    text, plan, names = static_text(cell, netlist, header, folder, vdd, corner, holds)
+    return solve(folder, text, plan, names, vdd)
+
+
 def figure(holds, vdd):
     if not holds:
         raise BenchError("no hold was measured")
@@ -210,14 +294,16 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.hold")
+    parser.add_argument("--static", action="store_true")
     parser.add_argument("cell")
     arguments = parser.parse_args(argv)
 
     try:
         settings = environment()
         vdd = settings["SIGNOFF_VDD"]
-        holds = measure(arguments.cell, settings["SIGNOFF_NETLIST"], settings["SIGNOFF_HEADER"],
-                        settings["SIGNOFF_DIR"], vdd, settings["SIGNOFF_CORNER"])
+        run = measure_static if arguments.static else measure
+        holds = run(arguments.cell, settings["SIGNOFF_NETLIST"], settings["SIGNOFF_HEADER"],
+                    settings["SIGNOFF_DIR"], vdd, settings["SIGNOFF_CORNER"])
         worst = figure(holds, vdd)
     except (BenchError, GateError) as error:
         print(f"benches.hold: {arguments.cell}: {error}", file=sys.stderr)
@@ -225,6 +311,9 @@ def main(argv=None):
 
     for hold in holds:
         print(f"{state_name(hold)} = {100 * hold['move'] / vdd:.6g}")
+    if arguments.static:
+        for hold in holds:
+            print(f"{state_name(hold, 'dzn_mv')} = {1000 * hold['zn_move']:.6g}")
     print(f"dz_pct = {worst:.6g}")
     return 0
 

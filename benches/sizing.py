@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -8,18 +9,25 @@ from dataclasses import asdict, dataclass, field
 from itertools import product
 from pathlib import Path
 
-from benches.common import (LOAD_F, RAMP_NS, SETTLE_NS, SLOT_NS, BenchError, Timeline, control,
-                            disturb, disturbance_source, hold_names, hold_states, held,
-                            parse_measures, run_ngspice)
-from zunal.gates import INTERNAL_NODE, NFET, OUTPUT_PIN, GateError, gate, next_state, read_cdl
+from benches import delay
+from benches.common import (LOAD_F, SETTLE_NS, SLOT_NS, BenchError, Timeline, control, disturb,
+                            disturbance_source, hold_names, hold_states, held, parse_measures,
+                            run_ngspice)
+from benches.hold import with_internal_port
+from zunal.gates import INTERNAL_NODE, NFET, OUTPUT_PIN, PFET, RESET_PIN, GateError, gate, next_state
 from zunal.liberty import corner as find_corner
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("th22_1", "th23_1")
+CELLS = ("th22_1", "th22n_1", "th23_1", "th34w2_1")
 TYPICAL = "tt_025C_1v80"
 SLOW = "ss_100C_1v60"
 
 RAIL_SHARE = 0.1
+DELAY_LIMIT_NS = 1.0
+
+# 0.42 um is the least width that the combined models bin at L = 0.15 um for either device.
+STACK_P = (0.42, 0.46, 0.55, 0.64, 0.74, 0.84)
+INVERTER_N = (0.42, 0.65)
 
 
 class SizingError(BenchError):
@@ -29,24 +37,20 @@ class SizingError(BenchError):
 @dataclass(frozen=True)
 class Candidate:
     name: str
-    network_n: float
-    network_p: float
+    stack_p: float
     inverter_n: float
-    inverter_p: float
 
-    def width(self, device):
-        part = "inverter" if device.gate == INTERNAL_NODE else "network"
-        polarity = "n" if device.model == NFET else "p"
-        return getattr(self, f"{part}_{polarity}")
+    def width(self, model, gate_net, drawn):
+        if model == PFET and gate_net.upper() in ("A", "B", "C", "D"):
+            return self.stack_p
+        if model == NFET and gate_net.upper() == INTERNAL_NODE:
+            return self.inverter_n
+        return drawn
 
 
-# 0.42 um is the least width that the combined models bin at L = 0.15 um for either device.
-CANDIDATES = (
-    Candidate("minimum", 0.42, 0.42, 0.42, 0.42),
-    Candidate("inverter_p_0.84", 0.42, 0.42, 0.42, 0.84),
-    Candidate("kit_inverter", 0.42, 0.42, 0.65, 1.00),
-    Candidate("network_p_0.84", 0.42, 0.84, 0.42, 0.42),
-)
+def candidates():
+    return [Candidate(f"p{stack_p:.2f}_n{inverter_n:.2f}", stack_p, inverter_n)
+            for stack_p, inverter_n in product(STACK_P, INVERTER_N)]
 
 
 @dataclass
@@ -56,7 +60,6 @@ class Measurement:
     vpwr_charge: list
     input_charge: list
     switching: list = field(default_factory=list)
-    delays: list = field(default_factory=list)
     holds: list = field(default_factory=list)
 
     def energy(self, index):
@@ -72,47 +75,119 @@ class Measurement:
         return sum(self.input_charge) * self.vdd / len(self.patterns)
 
 
+@dataclass(frozen=True)
+class Netlist:
+    name: str
+    ports: tuple
+    text: str
+
+
 def patterns(inputs):
     return [tuple(pin for pin, bit in zip(inputs, bits) if bit)
             for bits in product((0, 1), repeat=len(inputs))]
 
 
-def spice_subckt(schematic, candidate=None):
+def from_schematic(schematic):
     ports = list(schematic.ports)
     if INTERNAL_NODE in schematic.nets():
         ports.append(INTERNAL_NODE)
     lines = [f".subckt {schematic.name} {' '.join(ports)}"]
     for device in schematic.devices:
-        width = device.width if candidate is None else candidate.width(device)
         lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
-                     f"{device.model} W={width:g} L={device.length:g}")
+                     f"{device.model} W={device.width:g} L={device.length:g}")
     lines.append(".ends")
-    return "\n".join(lines) + "\n", ports
+    return Netlist(schematic.name, tuple(ports), "\n".join(lines) + "\n")
 
 
-def _triggers(target, pattern, rises, falls):
-    levels = dict.fromkeys(target.inputs, 0)
-    stored = 0
-    triggers = {}
-    for edge, level, times in (("rise", 1, rises), ("fall", 0, falls)):
-        for pin in pattern:
-            levels[pin] = level
-            following = next_state(target, levels, stored)
-            if following != stored:
-                triggers[edge] = times[pin] + RAMP_NS / 2
-            stored = following
-    return triggers
+NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
 
 
-def deck(schematic, inputs, corner_data, holds=(), load=LOAD_F, candidate=None, cell=None,
-         fixture=()):
+# A widened device keeps the length of its diffusions, so its areas scale with W
+# and its perimeters, which Magic gives without the gate edge, grow by the change
+# in W. The wiring capacitors of the drawn cell stay as they are.
+def widened(text, candidate):
+    out = []
+    roles = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6:
+            out.append(line)
+            continue
+        model, gate_net = fields[5], fields[2]
+        if model not in (NFET, PFET):
+            out.append(line)
+            continue
+        values = {}
+        for field in fields[6:]:
+            key, _, value = field.partition("=")
+            if not NUMBER.fullmatch(value):
+                raise SizingError(f"line {number}: cannot read {field!r} of {fields[0]}")
+            values[key.lower()] = float(value)
+        if "w" not in values:
+            raise SizingError(f"line {number}: cannot read the width of {fields[0]}")
+        drawn = values["w"]
+        if candidate.width(model, gate_net, None) is not None:
+            roles.add((model, gate_net.upper() == INTERNAL_NODE))
+        width = candidate.width(model, gate_net, drawn)
+        if abs(width - drawn) < 1e-9:
+            out.append(line)
+            continue
+
+        parameters = []
+        for field in fields[6:]:
+            key, _, value = field.partition("=")
+            value = float(value)
+            if key.lower() in ("ad", "as"):
+                value *= width / drawn
+            elif key.lower() in ("pd", "ps"):
+                value += width - drawn
+            elif key.lower() == "w":
+                value = width
+            parameters.append(f"{key}={value:.6g}")
+        out.append(" ".join(fields[:6] + parameters))
+    if roles != {(PFET, False), (NFET, True)}:
+        raise SizingError("the netlist lacks input-gated pfets or the inverter's nfet")
+    return "\n".join(out) + "\n"
+
+
+def from_extracted(path, cell, candidate, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"cannot read {path}: {error}") from None
+    wide = folder / f"{gate(cell).name}.spice"
+    wide.write_text(widened(text, candidate))
+    copy = folder / f"{gate(cell).name}.zn.spice"
+    name, ports = with_internal_port(wide, cell, copy)
+    return wide, Netlist(name, tuple(ports), f'.include "{copy.resolve()}"\n')
+
+
+def models(corner_data):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SizingError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SizingError(f"no model library at {path}")
+    return [f'.lib "{path}" {corner_data.process}', f".temp {corner_data.temperature:g}"]
+
+
+def header(corner_data, folder):
+    path = Path(folder) / f"header_{corner_data.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([f"* {corner_data.name}", *models(corner_data),
+                               f".param vdd={corner_data.vdd:g}"]) + "\n")
+    return path
+
+
+def deck(netlist, inputs, corner_data, holds=(), load=LOAD_F, fixture=()):
     vdd = corner_data.vdd
     z = OUTPUT_PIN.lower()
-    subckt, ports = spice_subckt(schematic, candidate)
     line = Timeline(inputs)
-    target = gate(cell) if cell is not None else None
     measures = []
-    plan = {"patterns": [], "holds": [], "delays": []}
+    plan = {"patterns": [], "holds": []}
 
     # energy patterns
     for pattern in patterns(inputs):
@@ -133,31 +208,17 @@ def deck(schematic, inputs, corner_data, holds=(), load=LOAD_F, candidate=None, 
         measures.append(f"meas tran znull{index} find v({z}) at={end - 0.01:.4f}n")
         plan["patterns"].append(pattern)
 
-        if target is not None:
-            for edge, trigger in _triggers(target, pattern, rises, falls).items():
-                name = f"t{edge}{index}"
-                measures.append(f"meas tran {name} when v({z})={vdd / 2:g} {edge}=1 td={trigger:.4f}n")
-                plan["delays"].append({"name": name, "edge": edge, "pattern": pattern,
-                                       "trigger": trigger})
-
     # holds against a disturbance current on ZN
     current, hold_measures, plan["holds"] = disturb(line, holds, z)
     measures += hold_measures
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SizingError("PDK_ROOT is not set")
-    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise SizingError(f"no model library at {models}")
     rails = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
-    nodes = " ".join(rails.get(port, port.lower()) for port in ports)
+    nodes = " ".join(rails.get(port.upper(), port.lower()) for port in netlist.ports)
     text = [
-        f"* sizing {schematic.name} {corner_data.name}",
-        f'.lib "{models}" {corner_data.process}',
-        f".temp {corner_data.temperature:g}",
-        subckt,
-        f"xcell {nodes} {schematic.name}",
+        f"* sizing {netlist.name} {corner_data.name}",
+        *models(corner_data),
+        netlist.text,
+        f"xcell {nodes} {netlist.name}",
         f"vpwr vpwr 0 {vdd:g}",
         "vgnd vgnd 0 0",
         f"cload {z} 0 {load:g}",
@@ -170,9 +231,8 @@ def deck(schematic, inputs, corner_data, holds=(), load=LOAD_F, candidate=None, 
     return "\n".join(text) + "\n", plan
 
 
-def measure(schematic, inputs, corner_data, folder, holds=(), load=LOAD_F, candidate=None,
-            cell=None, fixture=()):
-    text, plan = deck(schematic, inputs, corner_data, holds, load, candidate, cell, fixture)
+def measure(netlist, inputs, corner_data, folder, holds=(), load=LOAD_F, fixture=()):
+    text, plan = deck(netlist, inputs, corner_data, holds, load, fixture)
     names = []
     for index, pattern in enumerate(plan["patterns"]):
         names += [f"qvpwr{index}", f"zdata{index}", f"znull{index}"]
@@ -180,7 +240,6 @@ def measure(schematic, inputs, corner_data, folder, holds=(), load=LOAD_F, candi
     names += hold_names(plan["holds"])
     output = run_ngspice(folder, text)
     values = parse_measures(output, names)
-    edges = parse_measures(output, [])
 
     # ngspice gives a source's current into its positive node, so delivered charge is negated
     result = Measurement(corner_data.vdd, plan["patterns"], [], [])
@@ -189,11 +248,6 @@ def measure(schematic, inputs, corner_data, folder, holds=(), load=LOAD_F, candi
         result.input_charge.append(-sum(values[f"q{pin.lower()}{index}"] for pin in pattern))
         result.switching.append((values[f"zdata{index}"], values[f"znull{index}"]))
     result.holds = held(plan["holds"], values)
-    # a Z edge that never comes leaves its delay at None, and the switching check fails it
-    for delay in plan["delays"]:
-        crossing = edges.get(delay["name"])
-        seconds = None if crossing is None else crossing - delay["trigger"] * 1e-9
-        result.delays.append(dict(delay, seconds=seconds))
     return result
 
 
@@ -202,7 +256,8 @@ def switching_problems(cell, measurement):
     vdd = measurement.vdd
     problems = []
     for pins, (z_data, z_null) in zip(measurement.patterns, measurement.switching):
-        expected = next_state(target, dict.fromkeys(target.inputs, 0) | dict.fromkeys(pins, 1), 0)
+        levels = dict.fromkeys(target.inputs, 0) | dict.fromkeys(pins, 1)
+        expected = next_state(target, levels, 0)
         name = "".join(pins) or "none"
         if abs(z_data - vdd * expected) >= RAIL_SHARE * vdd:
             problems.append(f"pattern {name}: Z at {z_data:.3f} V after DATA, expected {expected}")
@@ -223,26 +278,26 @@ def hold_problems(measurement):
     return problems
 
 
-def worst_delay(measurement, edge):
-    chosen = [delay["seconds"] for delay in measurement.delays if delay["edge"] == edge]
-    if not chosen:
-        raise SizingError(f"no {edge} delay was measured")
-    if None in chosen:
-        return None
-    return max(chosen)
+def delay_problems(figures, limit=DELAY_LIMIT_NS):
+    problems = []
+    for edge in ("rise", "fall"):
+        value = figures[f"{edge}_ns"]
+        if value > limit:
+            problems.append(f"slowest {edge} {value:.3f} ns is over {limit:g} ns")
+    return problems
 
 
-def _picoseconds(seconds):
-    return f"{'-':>8}" if seconds is None else f"{seconds * 1e12:8.1f}"
+def _nanoseconds(value):
+    return f"{value:8.3f}"
 
 
 def table(verdicts):
-    lines = [f"{'candidate':<16} {'E fJ':>7} {'VPWR fJ':>8} {'inputs fJ':>9} {'rise ps':>8} "
-             f"{'fall ps':>8} {'ss rise':>8} {'ss fall':>8} {'ss hold mV':>10}  verdict"]
+    lines = [f"{'candidate':<13} {'E fJ':>7} {'VPWR fJ':>8} {'inputs fJ':>9} {'rise ns':>8} "
+             f"{'fall ns':>8} {'ss rise':>8} {'ss fall':>8} {'ss hold mV':>10}  verdict"]
     for verdict in verdicts:
-        delays = [_picoseconds(verdict[edge][corner_name]) for corner_name in (TYPICAL, SLOW)
-                  for edge in ("rise_delay", "fall_delay")]
-        lines.append(f"{verdict['candidate']['name']:<16} {verdict['energy'] * 1e15:7.2f} "
+        delays = [_nanoseconds(verdict["delay"][corner_name][f"{edge}_ns"])
+                  for corner_name in (TYPICAL, SLOW) for edge in ("rise", "fall")]
+        lines.append(f"{verdict['candidate']['name']:<13} {verdict['energy'] * 1e15:7.2f} "
                      f"{verdict['vpwr_energy'] * 1e15:8.2f} {verdict['input_energy'] * 1e15:9.2f} "
                      f"{' '.join(delays)} {verdict['hold_move'][SLOW] * 1e3:10.2f}  "
                      f"{'; '.join(verdict['problems']) or 'pass'}")
@@ -252,88 +307,91 @@ def table(verdicts):
 def choose(verdicts):
     passing = [verdict for verdict in verdicts if not verdict["problems"]]
     if not passing:
-        raise SizingError("no candidate switches and holds")
-    return min(passing, key=lambda verdict: verdict["energy"])
+        raise SizingError("no candidate switches, holds and meets the delay limit")
+    return min(passing, key=lambda verdict: (verdict["energy"], verdict["candidate"]["name"]))
 
 
-def study(cell, out_dir, workers):
+def fastest(verdicts):
+    if not verdicts:
+        raise SizingError("no candidate was measured")
+    return min(verdicts, key=lambda verdict: (verdict["delay"][SLOW]["delay_ns"], verdict["candidate"]["name"]))
+
+
+def study(cell, netlist_path, out_dir, workers, chosen=None):
     target = gate(cell)
-    schematic = read_cdl(ROOT / "cells" / target.name / f"{target.name}.cdl", target.name)
+    data = target.data_inputs
+    fixture = [f"v{RESET_PIN.lower()} {RESET_PIN.lower()} 0 0"] if target.has_reset else []
     holds = [(values, stored) for stored in (0, 1) for values in hold_states(target)]
     corners = {name: find_corner(name) for name in (TYPICAL, SLOW)}
-    jobs = {(candidate.name, name): (candidate, corners[name])
-            for candidate in CANDIDATES for name in corners}
+    trials = chosen or candidates()
+    jobs = [(candidate, corners[name]) for candidate in trials for name in corners]
 
-    def job(key):
-        candidate, corner_data = jobs[key]
+    def job(entry):
+        candidate, corner_data = entry
         folder = Path(out_dir) / target.name / candidate.name / corner_data.name
-        return measure(schematic, target.inputs, corner_data, folder, holds, candidate=candidate,
-                       cell=target)
+        wide, netlist = from_extracted(netlist_path, target, candidate, folder / "netlist")
+        energy = measure(netlist, data, corner_data, folder / "energy", holds, fixture=fixture)
+        arcs = delay.measure(target, wide, header(corner_data, folder), folder / "delay",
+                             corner_data.vdd, corner_data.name)
+        return energy, delay.slowest(arcs)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = dict(zip(jobs, pool.map(job, jobs)))
+        results = dict(zip([(candidate.name, corner_data.name) for candidate, corner_data in jobs],
+                           pool.map(job, jobs)))
 
     verdicts = []
-    for candidate in CANDIDATES:
-        typical = results[(candidate.name, TYPICAL)]
-        slow = results[(candidate.name, SLOW)]
+    for candidate in trials:
+        typical, typical_delay = results[(candidate.name, TYPICAL)]
+        slow, slow_delay = results[(candidate.name, SLOW)]
         problems = [f"{TYPICAL} {text}" for text in switching_problems(target, typical)]
         problems += [f"{SLOW} {text}" for text in switching_problems(target, slow)]
         problems += [f"{SLOW} hold {text}" for text in hold_problems(slow)]
+        problems += [f"{SLOW} {text}" for text in delay_problems(slow_delay)]
         verdicts.append({
             "candidate": asdict(candidate),
             "energy": typical.mean_energy(),
             "vpwr_energy": typical.mean_vpwr_energy(),
             "input_energy": typical.mean_input_energy(),
-            "rise_delay": {TYPICAL: worst_delay(typical, "rise"), SLOW: worst_delay(slow, "rise")},
-            "fall_delay": {TYPICAL: worst_delay(typical, "fall"), SLOW: worst_delay(slow, "fall")},
+            "delay": {TYPICAL: typical_delay, SLOW: slow_delay},
             "hold_move": {TYPICAL: max(hold["move"] for hold in typical.holds),
                           SLOW: max(hold["move"] for hold in slow.holds)},
             "problems": problems,
         })
-    return verdicts, len(results)
-
-
-def cdl_candidate(cell):
-    target = gate(cell)
-    schematic = read_cdl(ROOT / "cells" / target.name / f"{target.name}.cdl", target.name)
-    for candidate in CANDIDATES:
-        if all(abs(device.width - candidate.width(device)) < 1e-9 for device in schematic.devices):
-            return candidate.name
-    return None
+    return verdicts, 2 * len(jobs)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.sizing")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted",
+                        help="folder of the drawn cells' netlists from signoff extract")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     arguments = parser.parse_args(argv)
 
     report = {}
     for cell in arguments.cells:
         began = time.monotonic()
+        netlist = arguments.extracted / f"{cell}.spice"
         try:
-            verdicts, runs = study(cell, arguments.out, arguments.workers)
-            chosen = choose(verdicts)
-            in_cdl = cdl_candidate(cell)
+            verdicts, runs = study(cell, netlist, arguments.out, arguments.workers)
+            try:
+                chosen = choose(verdicts)["candidate"]["name"]
+            except SizingError:
+                chosen = None
+            quickest = fastest(verdicts)["candidate"]["name"]
         except (BenchError, GateError, OSError) as error:
             print(f"benches.sizing: {cell}: {error}", file=sys.stderr)
             return 1
         elapsed = time.monotonic() - began
-        print(f"{cell}: {runs} ngspice runs in {elapsed:.0f} s")
+        print(f"{cell}: {runs} ngspice runs in {elapsed:.0f} s on {netlist}")
         for line in table(verdicts):
             print(f"  {line}")
-        print(f"  chosen {chosen['candidate']['name']}, CDL drawn as {in_cdl or 'no candidate'}")
-        report[cell] = {"verdicts": verdicts, "chosen": chosen["candidate"]["name"], "cdl": in_cdl}
+        print(f"  chosen {chosen or 'none, no candidate meets every limit'}; fastest at {SLOW} {quickest}")
+        report[cell] = {"netlist": str(netlist), "verdicts": verdicts, "chosen": chosen, "fastest": quickest}
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "results.json").write_text(json.dumps(report, indent=2) + "\n")
-    mismatched = [cell for cell, entry in report.items() if entry["chosen"] != entry["cdl"]]
-    if mismatched:
-        print(f"benches.sizing: the CDL of {', '.join(mismatched)} is not drawn at the chosen sizes",
-              file=sys.stderr)
-        return 1
     return 0
 
 

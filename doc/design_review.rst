@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice before it was built. The first round raised R1 to R12, and the second, after work order 1, raised R13 to R17. A separate reading of the plan raised one case, the two-register loop, which is the same finding as R13. Each row gives the case that fails without the fix, its severity, the fix, and the test or run that covers it now, or the work order that will. A finding is marked covered only where that test or run checks the whole of its fix.
+The architecture was reviewed before it was built and twice more as it grew. The first round raised R1 to R12, the second, after work order 1, raised R13 to R17, and the third, after work order 2, raised R18 to R21. A separate reading of the plan raised one case, the two-register loop, which is the same finding as R13. Each row gives the case that fails without the fix, its severity, the fix, and the test or run that covers it now, or the work order that will. A finding is marked covered only where that test or run checks the whole of its fix.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,23 @@ The architecture was reviewed twice before it was built. The first round raised 
      - low
      - The flow runs with GPL_TIMING_DRIVEN=0, and the every-cell test reads the routed netlist too.
      - Work order 4.
+   * - R18
+     - At 0.42 um and ss_100C_1v60 with 5 fF, th23_1 and th34w2_1 reset in up to 1.35 and 1.46 ns, over the 1.0 ns limit, and a composer that redraws before sizing draws each cell twice.
+     - high
+     - Sizing against the limit comes first. Each cell has a delay spec row on its extracted netlist, and the sizing study takes the least energy among the sizings that meet the limit. The composer of work order 2b takes each column's band height from the CDL widths.
+     - The spec rows delay_th22_1, delay_th23_1, delay_th22n_1 and delay_th34w2_1 of ``signoff run`` at both corners (benches/delay.py, doc/delay.md), and benches/sizing.py (doc/sizing.md). tests/test_delay.py compares one delay with a second simulation. Open for the composer's band heights (work order 2b) and for the cells that still miss the limit, which signoff/pending lists under zunal:spec:delay_CELL.
+   * - R19
+     - With met1 minimised before width, any met1-free plan at 8 sites beats every 7-site plan of th22_1 with one jumper, so the composer misses a goal that a plan meets.
+     - medium-high
+     - The pin keep-out is a hard constraint, widths are tried from the lower bound up and the first feasible one is taken, then met1 is minimised, and placements go to the plan in score order.
+     - Not built. Work order 2b, the one composer at the kit's pitch.
+   * - R20
+     - A fault entry simulates one row alone, so a static hold bench with its current reversed would pass th23_1 without its hold devices unseen.
+     - medium
+     - The fault th23_hold_removed_static plants the patch of th23_hold_removed and must fail spec:hold_static_th23_1, and a test shows that a good cell passes only with the node-set.
+     - The spec rows hold_static_CELL and the fault th23_hold_removed_static of ``signoff run``, and tests/test_hold.py on the node-set and on th23_1 without its hold devices (doc/hold.md). Covered.
+   * - R21
+     - One worker, a fixed seed and a deterministic limit repeat a plan only under one OR-Tools release, and another release can move the LEF's pins.
+     - medium
+     - OR-Tools is pinned, a tie-break on x positions makes the optimum unique, only a proven optimum is accepted, and a test compares every cell's plan with a committed fixture.
+     - Not built. Work order 2b, the one composer at the kit's pitch.

@@ -10,8 +10,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 def test_every_patch_is_a_fault_of_the_config():
     config = tomllib.loads((ROOT / "signoff" / "zunal.toml").read_text())
-    named = sorted(ROOT / entry["patch"] for entry in config.get("fault", []) if "patch" in entry)
-    assert PATCHES and named == PATCHES
+    named = {ROOT / entry["patch"] for entry in config.get("fault", []) if "patch" in entry}
+    assert PATCHES and named == set(PATCHES)
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])

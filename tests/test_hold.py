@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL = "tt_025C_1v80"
 VDD = 1.8
+SLOW = "ss_100C_1v60"
+SLOW_VDD = 1.6
+SECTIONS = {TYPICAL: ("tt", 25, VDD), SLOW: ("ss", 100, SLOW_VDD)}
 
 NETLIST = """* trial, extracted by Magic
 .subckt trial A B VGND VNB VPB VPWR
@@ -28,10 +31,11 @@ TRIAL = Gate("trial", ("A", "B"), all_of("A", "B"), none_of("A", "B"), order=0, 
              use="test")
 
 
-def header(folder):
+def header(folder, corner=TYPICAL):
+    section, temperature, vdd = SECTIONS[corner]
     path = Path(folder) / "header.spice"
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    path.write_text(f'* {TYPICAL}\n.lib "{models}" tt\n.temp 25\n.param vdd={VDD}\n')
+    path.write_text(f'* {corner}\n.lib "{models}" {section}\n.temp {temperature}\n.param vdd={vdd}\n')
     return path
 
 
@@ -355,3 +359,158 @@ def test_zn_slew_matches_the_hand_calculation(tmp_path):
           f"total {capacitance * 1e15:.3f} fF, predicted {predicted * 1e-9:.4f} V/ns,",
           f"measured {measured * 1e-9:.4f} V/ns, ratio {ratio:.3f}")
     assert 0.7 <= ratio <= 1.4
+
+
+# the static form
+
+def static_holds(stored_values):
+    plan = [{"values": {"A": 1, "B": 0}, "stored": stored} for stored in stored_values]
+    names = [f"{kind}{index}" for index in range(len(plan)) for kind in ("z", "zn")]
+    return plan, names
+
+
+def op_output(pairs):
+    lines = ["No. of Data Rows : 1"]
+    for index, (z, zn) in enumerate(pairs):
+        lines += [f"z{index} = {z:.6e}", f"zn{index} = {zn:.6e}"]
+    return "\n".join(lines + ["ngspice-45 done"]) + "\n"
+
+
+def into_zn(line, zn):
+    _, plus, minus, kind, amps = line.split()
+    assert kind == "dc" and zn in (plus, minus)
+    return float(amps) if minus == zn else -float(amps)
+
+
+def test_static_deck_has_an_instance_a_source_and_node_sets_for_every_hold(tmp_path):
+    holds = hold.sequence("th23_1")
+    text, plan, names = hold.static_text("th23_1", EXTRACTED / "th23_1.spice", header(tmp_path), tmp_path, VDD,
+                                         TYPICAL)
+    lines = text.splitlines()
+    assert len(plan) == len(holds) == 6
+    assert lines.count("op") == 1
+    assert len([line for line in lines if line.startswith("x")]) == len(holds)
+    assert len([line for line in lines if line.startswith("i")]) == len(holds)
+    assert len([line for line in lines if line.startswith(".nodeset")]) == len(holds)
+    shunts = [line for line in lines if line.startswith(".options rshunt=")]
+    assert len(shunts) == 1 and VDD / float(shunts[0].partition("=")[2]) < 1e-3 * 1e-8
+
+    for index, (values, stored) in enumerate(holds):
+        z, zn = f"h{index}_z", f"h{index}_zn"
+        instance = [line.split() for line in lines if line.startswith(f"xh{index} ")]
+        assert instance == [[f"xh{index}", f"h{index}_a", f"h{index}_b", f"h{index}_c", "vgnd", "vgnd", "vpwr",
+                             "vpwr", z, zn, "th23_1"]]
+        sources = [line for line in lines if line.startswith(f"ih{index} ")]
+        assert len(sources) == 1
+        assert into_zn(sources[0], zn) == pytest.approx(1e-8 if stored else -1e-8)
+        assert f".nodeset v({zn})={VDD * (1 - stored):g} v({z})={VDD * stored:g}" in lines
+        for pin, value in values.items():
+            assert f"vh{index}{pin.lower()} h{index}_{pin.lower()} 0 dc {VDD * value:g}" in lines
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_static_figure_is_the_largest_distance(order):
+    pairs = [(VDD - 0.018, 0.0), (0.054, VDD), (VDD - 0.036, 0.0)]
+    stored = [1, 0, 1]
+    plan, names = static_holds(stored[::order])
+    holds = hold.settled(plan, names, op_output(pairs[::order]), VDD)
+    assert hold.figure(holds, VDD) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+@pytest.mark.parametrize("distance, passes", [(0.1 * VDD - 0.001, True), (0.1 * VDD + 0.001, False)])
+def test_static_z_within_a_tenth_of_the_rail(stored, distance, passes):
+    z = VDD - distance if stored else distance
+    plan, names = static_holds([stored])
+    holds = hold.settled(plan, names, op_output([(z, VDD * (1 - stored))]), VDD)
+    assert (hold.figure(holds, VDD) <= 100 * hold.RAIL_SHARE) == passes
+
+
+@pytest.mark.parametrize("output, message", [
+    (op_output([(VDD, 0.0)]), "no value for z1, zn1"),
+    (op_output([(VDD, 0.0), (0.0, VDD)]).replace("zn1 = 1.800000e+00", "zn1 = nan"), "no value for zn1"),
+    (op_output([(VDD, 0.0), (0.0, VDD)]).replace("z0 = 1.800000e+00", "z0 = 1.8O0000e+00"), "no value for z0"),
+    ("", "no value for z0"),
+    ("Note: Transient op started\n" + op_output([(VDD, 0.0), (0.0, VDD)]), "no operating point"),
+    ("Warning: source stepping failed\n" + op_output([(VDD, 0.0), (0.0, VDD)]), "no operating point"),
+])
+def test_static_output_that_is_missing_or_garbled_fails(output, message):
+    plan, names = static_holds([1, 0])
+    with pytest.raises(BenchError, match=message):
+        hold.settled(plan, names, output, VDD)
+
+
+def test_static_run_that_does_not_converge_fails(tmp_path):
+    text, plan, names = hold.static_text("th22_1", EXTRACTED / "th22_1.spice", header(tmp_path), tmp_path, VDD,
+                                         TYPICAL)
+    text = text.replace("vgnd vgnd 0 0\n", "vgnd vgnd 0 0\n.options noopiter gminsteps=0 srcsteps=0\n")
+    with pytest.raises(BenchError, match="no operating point"):
+        hold.solve(tmp_path, text, plan, names, VDD)
+
+
+def test_static_command_without_signoff_fails(monkeypatch, capsys):
+    for key in hold.ENVIRONMENT:
+        monkeypatch.delenv(key, raising=False)
+    assert hold.main(["--static", "th22_1"]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_static_command_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys):
+    settings = {"SIGNOFF_NETLIST": str(EXTRACTED / "th22_1.spice"),
+                "SIGNOFF_HEADER": str(tmp_path / "no_header.spice"),
+                "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": str(VDD), "SIGNOFF_CORNER": TYPICAL}
+    for key, value in settings.items():
+        monkeypatch.setenv(key, value)
+    assert hold.main(["--static", "th22_1"]) == 1
+    assert "ngspice" in capsys.readouterr().err
+
+
+def test_static_command_prints_every_state_and_the_figure(monkeypatch, tmp_path, capsys):
+    settings = {"SIGNOFF_NETLIST": str(EXTRACTED / "th22_1.spice"), "SIGNOFF_HEADER": str(header(tmp_path)),
+                "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": str(VDD), "SIGNOFF_CORNER": TYPICAL}
+    for key, value in settings.items():
+        monkeypatch.setenv(key, value)
+    assert hold.main(["--static", "th22_1"]) == 0
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    states = ["a0b1_from0", "a0b1_from1", "a1b0_from0", "a1b0_from1"]
+    assert sorted(printed) == ["dz_pct", *(f"dz_pct_{state}" for state in states),
+                               *(f"dzn_mv_{state}" for state in states)]
+    figures = [float(value) for name, value in printed.items() if name.startswith("dz_pct_")]
+    assert float(printed["dz_pct"]) == pytest.approx(max(figures), rel=1e-5)
+    assert float(printed["dz_pct"]) < 0.01
+    assert all(float(value) < 10 for name, value in printed.items() if name.startswith("dzn_mv_"))
+
+
+def test_static_th34w2_settles_from_the_node_set_at_the_typical_corner(tmp_path):
+    holds = hold.measure_static("th34w2_1", EXTRACTED / "th34w2_1.spice", header(tmp_path), tmp_path, VDD, TYPICAL)
+    assert len(holds) == 14
+    assert hold.figure(holds, VDD) < 100 * hold.RAIL_SHARE
+
+
+# th23_1 at the slow corner: the good cell holds only from its node-set, and the
+# cell without its hold devices loses every hold.
+
+def test_static_good_th23_holds_from_the_node_set(tmp_path):
+    holds = hold.measure_static("th23_1", EXTRACTED / "th23_1.spice", header(tmp_path, SLOW), tmp_path, SLOW_VDD,
+                                SLOW)
+    assert len(holds) == 6
+    assert hold.figure(holds, SLOW_VDD) < 100 * hold.RAIL_SHARE
+
+
+def test_static_good_th23_without_the_node_set_settles_wrong(tmp_path):
+    text, plan, names = hold.static_text("th23_1", EXTRACTED / "th23_1.spice", header(tmp_path, SLOW), tmp_path,
+                                         SLOW_VDD, SLOW)
+    text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(".nodeset"))
+    assert ".nodeset" not in text
+    holds = hold.solve(tmp_path, text, plan, names, SLOW_VDD)
+    lost = [hold.state_name(one) for one in holds if one["move"] > hold.RAIL_SHARE * SLOW_VDD]
+    print(f"{len(lost)} of {len(holds)} holds settle in the wrong state without the node-set: {' '.join(lost)}")
+    assert lost
+
+
+def test_static_th23_without_hold_devices_loses_every_hold(tmp_path):
+    assert len(without_hold(EXTRACTED / "th23_1.spice", tmp_path / "th23_1.spice")) == 4
+    holds = hold.measure_static("th23_1", tmp_path / "th23_1.spice", header(tmp_path, SLOW), tmp_path / "run",
+                                SLOW_VDD, SLOW)
+    assert len(holds) == 6
+    assert all(one["move"] > hold.RAIL_SHARE * SLOW_VDD for one in holds)

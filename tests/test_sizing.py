@@ -27,8 +27,8 @@ def inverter_run(tmp_path_factory):
     path = folder / "inv.cdl"
     path.write_text(INVERTER)
     # B drives only a capacitor outside the cell, so its charge is known exactly
-    return sizing.measure(read_cdl(path), ("A", "B"), corner("tt_025C_1v80"), folder / "run",
-                          load=LOAD_FF * 1e-15, fixture=[f"cb b 0 {INPUT_CAP_FF}f"])
+    return sizing.measure(sizing.from_schematic(read_cdl(path)), ("A", "B"), corner("tt_025C_1v80"),
+                          folder / "run", load=LOAD_FF * 1e-15, fixture=[f"cb b 0 {INPUT_CAP_FF}f"])
 
 
 def femto(values):
@@ -67,8 +67,8 @@ def test_missing_hold_device_is_caught(tmp_path):
                             if not line.startswith(("MN2 ", "MN6 "))))
     target = GATES["th22_1"]
     holds = [(values, stored) for stored in (0, 1) for values in sizing.hold_states(target)]
-    result = sizing.measure(read_cdl(path), target.inputs, corner("ss_100C_1v60"), tmp_path / "run",
-                            holds, cell=target)
+    result = sizing.measure(sizing.from_schematic(read_cdl(path)), target.inputs, corner("ss_100C_1v60"),
+                            tmp_path / "run", holds)
     problems = sizing.hold_problems(result)
     assert len(problems) == 2
     assert all("from 1" in problem for problem in problems)
@@ -130,25 +130,6 @@ def test_choose_without_a_passing_candidate_fails():
         sizing.choose([verdict("small", 10e-15, ["switching"])])
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_delay_is_the_largest(order):
-    result = fabricated(VDD)
-    result.delays = [{"edge": "rise", "seconds": 100e-12}, {"edge": "rise", "seconds": 150e-12},
-                     {"edge": "fall", "seconds": 300e-12}][::order]
-    assert sizing.worst_delay(result, "rise") == 150e-12
-
-
-def test_worst_delay_with_a_missing_edge_is_none():
-    result = fabricated(VDD)
-    result.delays = [{"edge": "fall", "seconds": 300e-12}, {"edge": "fall", "seconds": None}]
-    assert sizing.worst_delay(result, "fall") is None
-
-
-def test_worst_delay_without_a_measurement_fails():
-    with pytest.raises(SizingError, match="no fall delay"):
-        sizing.worst_delay(fabricated(VDD), "fall")
-
-
 def test_parse_measures():
     text = "qvpwr0              =  -1.234000e-14 from=  1.0e-09 to=  5.0e-09\nzdata0 = 1.79\n"
     assert sizing.parse_measures(text, ["qvpwr0", "zdata0"]) == {"qvpwr0": -1.234e-14, "zdata0": 1.79}
@@ -170,28 +151,107 @@ def test_missing_pdk_fails(tmp_path, monkeypatch):
     path.write_text(INVERTER)
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SizingError, match="PDK_ROOT"):
-        sizing.deck(read_cdl(path), ("A",), corner("tt_025C_1v80"))
+        sizing.deck(sizing.from_schematic(read_cdl(path)), ("A",), corner("tt_025C_1v80"))
 
 
-def test_candidate_widths_by_role():
-    schematic = read_cdl(ROOT / "cells" / "th22_1" / "th22_1.cdl")
-    candidate = sizing.Candidate("trial", 0.5, 0.6, 0.7, 0.8)
-    widths = {device.name: candidate.width(device) for device in schematic.devices}
-    assert (widths["MN6"], widths["MP6"], widths["MN1"], widths["MP1"]) == (0.5, 0.6, 0.7, 0.8)
-    text, _ = sizing.spice_subckt(schematic, candidate)
-    assert text.splitlines()[0] == ".subckt th22_1 A B VGND VNB VPB VPWR Z ZN"
-    assert "XMP1 Z ZN VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.8 L=0.15" in text
+# candidates on the extracted netlist
+
+EXTRACTED = """* trial, extracted by Magic
+.subckt trial A B VGND VNB VPB VPWR Z
+X0 pa A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0735 pd=0.77 as=0.126 ps=1.02 w=0.42 l=0.15
+X1 zn Z pa VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0735 pd=0.77 as=0.0735 ps=0.77 w=0.42 l=0.15
+X2 Z zn VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1344 pd=1.48 as=0.0735 ps=0.77 w=0.42 l=0.15
+X3 zn A s VNB sky130_fd_pr__nfet_01v8 ad=0.0735 pd=0.77 as=0.0735 ps=0.77 w=0.42 l=0.15
+Cw0 A zn 1e-16
+.ends
+"""
 
 
-def test_committed_cdl_is_drawn_at_a_candidate():
-    assert sizing.cdl_candidate("th22_1") == "minimum"
-    assert sizing.cdl_candidate("th23_1") == "minimum"
+def device_lines(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
 
 
-def test_table_marks_a_missing_edge():
-    row = verdict("minimum", 14e-15)
+def test_widened_changes_the_input_pfets_and_the_inverter_nfet():
+    lines = device_lines(sizing.widened(EXTRACTED, sizing.Candidate("trial", 0.84, 0.65)))
+    assert lines["X0"].endswith("ad=0.147 pd=1.19 as=0.252 ps=1.44 w=0.84 l=0.15")
+    assert lines["X2"].endswith("ad=0.208 pd=1.71 as=0.11375 ps=1 w=0.65 l=0.15")
+    original = device_lines(EXTRACTED)
+    assert lines["X1"] == original["X1"] and lines["X3"] == original["X3"]
+
+
+def test_widened_keeps_the_wiring():
+    text = sizing.widened(EXTRACTED, sizing.Candidate("trial", 0.64, 0.42))
+    assert "Cw0 A zn 1e-16" in text.splitlines()
+
+
+def test_widened_at_the_drawn_widths_is_unchanged():
+    assert sizing.widened(EXTRACTED, sizing.Candidate("trial", 0.42, 0.42)) == EXTRACTED
+
+
+@pytest.mark.parametrize("text", [EXTRACTED.replace("X0 pa A", "X0 pa Z"), EXTRACTED.replace("X2 Z zn", "X2 Z A")])
+def test_widened_without_a_role_fails(text):
+    with pytest.raises(SizingError, match="lacks"):
+        sizing.widened(text, sizing.Candidate("trial", 0.64, 0.42))
+
+
+@pytest.mark.parametrize("width, message", [("", "cannot read the width of X0"),
+                                            ("w=wide ", "cannot read 'w=wide' of X0"),
+                                            ("w=0.42x ", "cannot read 'w=0.42x' of X0")])
+def test_widened_with_a_garbled_width_fails(width, message):
+    text = EXTRACTED.replace("ps=1.02 w=0.42 ", f"ps=1.02 {width}")
+    with pytest.raises(SizingError, match=f"line 3: {message}"):
+        sizing.widened(text, sizing.Candidate("trial", 0.64, 0.42))
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(SizingError, match="cannot read"):
+        sizing.from_extracted(tmp_path / "none.spice", "th22_1", sizing.Candidate("trial", 0.42, 0.42),
+                              tmp_path / "run")
+
+
+def test_candidates_cover_the_grid():
+    names = [candidate.name for candidate in sizing.candidates()]
+    assert len(names) == len(set(names)) == len(sizing.STACK_P) * len(sizing.INVERTER_N)
+    assert names[0] == "p0.42_n0.42"
+
+
+# the delay limit
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("value, passes", [(0.999, True), (1.0, True), (1.001, False)])
+def test_delay_limit_on_either_edge(edge, value, passes):
+    figures = {"rise_ns": 0.5, "fall_ns": 0.5} | {f"{edge}_ns": value}
+    assert (sizing.delay_problems(figures) == []) == passes
+
+
+def timed(name, energy, slow_ns, problems=()):
+    return {"candidate": {"name": name}, "energy": energy, "problems": list(problems),
+            "delay": {sizing.SLOW: {"delay_ns": slow_ns}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_least_energy_that_meets_the_limit(order):
+    verdicts = [timed("small", 10e-15, 1.2, ["ss_100C_1v60 slowest fall 1.2 ns is over 1 ns"]),
+                timed("middle", 11e-15, 0.98), timed("large", 12e-15, 0.8)][::order]
+    assert sizing.choose(verdicts)["candidate"]["name"] == "middle"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fastest_is_the_least_slow_corner_delay(order):
+    verdicts = [timed("small", 10e-15, 1.2), timed("large", 12e-15, 1.1)][::order]
+    assert sizing.fastest(verdicts)["candidate"]["name"] == "large"
+
+
+def test_fastest_without_a_candidate_fails():
+    with pytest.raises(SizingError, match="no candidate"):
+        sizing.fastest([])
+
+
+def test_table_gives_both_corners():
+    row = timed("p0.42_n0.42", 14e-15, 1.2)
     row.update(vpwr_energy=8e-15, input_energy=6e-15, hold_move={sizing.SLOW: 0.7e-3},
-               rise_delay={sizing.TYPICAL: 180e-12, sizing.SLOW: None},
-               fall_delay={sizing.TYPICAL: 220e-12, sizing.SLOW: 350e-12})
+               delay={sizing.TYPICAL: {"rise_ns": 0.18, "fall_ns": 0.22},
+                      sizing.SLOW: {"rise_ns": 0.35, "fall_ns": 1.2, "delay_ns": 1.2}})
     line = sizing.table([row])[1]
-    assert line.split()[:9] == ["minimum", "14.00", "8.00", "6.00", "180.0", "220.0", "-", "350.0", "0.70"]
+    assert line.split()[:9] == ["p0.42_n0.42", "14.00", "8.00", "6.00", "0.180", "0.220", "0.350", "1.200",
+                                "0.70"]

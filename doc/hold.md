@@ -1,6 +1,6 @@
 # Hold bench
 
-The hold bench benches/hold.py checks that a cell keeps Z in every partial-assertion state when its internal node ZN is disturbed. It runs on the netlist that `signoff extract` writes, once for each corner, as a command bench of signoff/zunal.toml. In each hold a current source drives 1 uA into ZN against its stored value for 5 ns, and the bench reports how far Z moves.
+The hold bench benches/hold.py checks that a cell keeps Z in every partial-assertion state when its internal node ZN is disturbed. It runs on the netlist that `signoff extract` writes, once for each corner, as a command bench of signoff/zunal.toml, in two forms. In the transient form a current source drives 1 uA into ZN against its stored value for 5 ns in each hold, and the bench reports how far Z moves. In the static form, `--static`, the bench finds the operating point of each hold with 10 nA driven into ZN against its stored value, and reports how far Z is from its stored rail.
 
 A floating ZN keeps its charge through a logic step, because an off nfet_01v8 of 0.42 um leaks only about 2 pA at ss_100C_1v60. The logic check therefore passes a cell with no hold path. With 1 uA on ZN, Z moves by less than a millivolt in a cell that holds, and by most of the rail in th23_1 without its hold devices.
 
@@ -45,9 +45,30 @@ For each hold the bench measures Z when the current starts and its highest and l
 
 The bench exits with an error, and so gives no figure, when a SIGNOFF variable is missing, when the netlist cannot be read or lacks the cell's subcircuit, its .ends, the cell's ports or the node zn, when a line of the subcircuit cannot be read, when ngspice exits non-zero or prints an error, when a measurement is missing, and when Z is more than 10% of VDD away from its stored value as the current starts.
 
+## Static form
+
+The transient form moves ZN by 5 fC in each hold, so it misses a floating ZN whose capacitance is large. Where devices that are on join other nodes to ZN, Z moves little in 5 ns, and in th23_1 without its hold devices two of the six holds moved Z by only 0.02% and 0.3%. Under a steady current a floating ZN goes past the other rail whatever its capacitance, while a held one stays within a millivolt.
+
+The static deck contains one instance of the cell for each hold, each the copy with ZN as a port, and the holds are those of the transient form. Each instance has its own ideal DC sources on the inputs at the state under test, VPB tied to VPWR and VNB to VGND, and 5 fF on Z. A DC source drives 10 nA into ZN when Z stores 1 and out of ZN when Z stores 0, and a `.nodeset` puts the instance's ZN and Z at their stored values. One `op` in one ngspice process, in batch mode with one thread, solves every instance. A corner takes about 2 s.
+
+A partial-assertion state has two operating points in a cell that holds, and the node-set picks the stored one. Without the node-set, a good th23_1 settled 4 of its 6 holds at ss_100C_1v60 with Z at the other rail, in test_static_good_th23_without_the_node_set_settles_wrong of tests/test_hold.py, run by `.venv/bin/python -m pytest -s tests/test_hold.py` on commit c44b225 with the static form added.
+
+The deck gives every node 1 Tohm to ground with ngspice's rshunt option, which draws at most 1.8 pA against the 10 nA. Without it, the Newton iteration from the node-set did not converge for th34w2_1 at tt_025C_1v80 in the state with D alone high and Z stored 0, where off devices leave internal nodes floating. ngspice then falls back to gmin stepping, source stepping and a transient from zero, none of which keeps the node-set, and still exits 0. In `signoff run signoff/zunal.toml --only spec,faults` on commit c44b225 with the static form but no shunt, the bench failed that corner on ngspice's note of gmin stepping, and the values ngspice printed had all seven holds stored 0 at Z high.
+
+For each hold the bench prints the distance of Z from its stored rail as a percentage of VDD, such as `dz_pct_a1b0c0_from1`, and the distance of ZN from its stored rail in millivolts, such as `dzn_mv_a1b0c0_from1`. The figure `dz_pct` is the largest distance of Z over all holds.
+
+| spec row | figure | bound |
+|---|---|---|
+| hold_static_th22_1 | hold_static_th22_1.dz_pct | at most 10% at both corners |
+| hold_static_th23_1 | hold_static_th23_1.dz_pct | at most 10% at both corners |
+| hold_static_th22n_1 | hold_static_th22n_1.dz_pct | at most 10% at both corners |
+| hold_static_th34w2_1 | hold_static_th34w2_1.dz_pct | at most 10% at both corners |
+
+The static form exits with an error, and so gives no figure, when a SIGNOFF variable is missing, when the netlist fails as in the transient form, when ngspice exits non-zero or prints an error, when a value is missing or is not a number, and when ngspice reports a singular matrix or any of its fallbacks, since the operating point did not then converge from the node-set.
+
 ## Results
 
-The figures are from `signoff run signoff/zunal.toml` at commit 522a4f5, pinned to four cores, in which the spec check took 43 s for the four cells.
+The figures of the transient form are from `signoff run signoff/zunal.toml` at commit 522a4f5, pinned to four cores, in which the spec check took 43 s for the four cells.
 
 | cell | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
 |---|---|---|
@@ -68,6 +89,17 @@ The fault th23_hold_removed removes the four devices of th23_1 that Z gates, fro
 | A from 1 | 0.3 | 0.2 |
 
 The current moves 5 fC in each hold. Where devices that are on join other nodes to a floating ZN, its capacitance rises and Z moves much less, so the figure relies on the holds in which ZN stands nearly alone.
+
+The figures of the static form are from `signoff run signoff/zunal.toml --only spec,faults` on commit c44b225 with the static form added, pinned to two cores. The table gives each cell's dz_pct and the largest distance of ZN from its stored rail. Z stays within 1.3e-6% of VDD of its stored rail, and ZN within 0.7 mV of its own.
+
+| cell | Z, tt_025C_1v80 (%) | Z, ss_100C_1v60 (%) | ZN, tt_025C_1v80 (mV) | ZN, ss_100C_1v60 (mV) |
+|---|---|---|---|---|
+| th22_1 | 5.17e-7 | 8.83e-7 | 0.209 | 0.313 |
+| th23_1 | 5.16e-7 | 8.35e-7 | 0.367 | 0.549 |
+| th22n_1 | 3.91e-7 | 1.21e-6 | 0.209 | 0.313 |
+| th34w2_1 | 5.17e-7 | 8.35e-7 | 0.454 | 0.679 |
+
+The fault th23_hold_removed_static applies the patch of th23_hold_removed and must fail hold_static_th23_1. In the same run its copy failed the row with Z at the other rail, 100%, in all six holds at both corners. ZN went past the other rail, 1.90 V to 1.94 V from its stored rail at ss_100C_1v60 and 2.17 V to 2.27 V at tt_025C_1v80. The test test_static_th23_without_hold_devices_loses_every_hold of tests/test_hold.py shows the same at ss_100C_1v60 on the extracted netlist with the four devices deleted.
 
 ## Hand calculation
 
