@@ -174,7 +174,7 @@ def test_one_device_added_fails_the_count(tmp_path):
 
 def test_removed_hold_device_fails_the_pull_down(tmp_path):
     path = rewrite(tmp_path, "th23_1",
-                   lambda lines: [line.replace(" Z u ", " VGND u ") if line.startswith("MN5 ") else line
+                   lambda lines: [line.replace(" u Z VGND ", " u VGND VGND ") if line.startswith("MN4 ") else line
                                   for line in lines])
     with pytest.raises(GateError, match="pull-down is off at A=1 B=0 C=0 Z=1"):
         check_schematic("th23_1", path)

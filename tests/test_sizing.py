@@ -185,7 +185,9 @@ def test_candidate_widths_by_role():
 
 def test_committed_cdl_is_drawn_at_a_candidate():
     assert sizing.cdl_candidate("th22_1") == "minimum"
-    assert sizing.cdl_candidate("th23_1") == "minimum"
+
+    # th23_1's pfets are widened for the delay limit, past the study's candidates
+    assert sizing.cdl_candidate("th23_1") is None
 
 
 def test_table_marks_a_missing_edge():
