@@ -9,7 +9,7 @@ RULES = rule_table.load()
 TEMPLATE = layout.load_template()
 TH22 = layout.source("th22_1")
 PINS = {"A": "input", "B": "input", "Z": "output"}
-SITES = {"th22_1": 8, "th22n_1": 9, "th23_1": 13, "th34w2_1": 20}
+SITES = {"th22_1": 8, "th22n_1": 9, "th23_1": 13, "th34w2_1": 17}
 
 
 def th22(sites=8, n_row=None, p_row=None):

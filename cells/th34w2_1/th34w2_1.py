@@ -1,23 +1,21 @@
 from zunal import channel
 from zunal.stack import Diff
 
-# The pull-down is AZ + (B + C + D)(A + Z + BCD) and the pull-up
-# (B' + C' + D')(A'Z' + B'C'D')(A' + Z') is its complement. The parallel B, C
-# and D sit next to ZN in the pull-down, so that the node y stays off ZN while
-# the gate resets. In the order with A and Z the other way round, y loads ZN
-# during reset, and Z fell too late at ss_100C_1v60. Both rows follow one
-# column order, and the inverter shares the rail contact at the right end.
-GATES = ["A", "Z", "Z", "A", "B", "C", "D", "C", "D", "B", "ZN"]
-N_ROW = ["VGND", "y", "VGND", Diff("x", contact=False), "ZN", "y", "ZN", "y", Diff("s", contact=False),
-         Diff("t", contact=False), "VGND", "Z"]
-P_ROW = ["u", Diff("pa", contact=False), "v", "ZN", "v", Diff("pb", contact=False), Diff("pc", contact=False),
-         "u", "VPWR", "u", "VPWR", "Z"]
+# The pull-down is (A + Z + BCD)(B + C + D + AZ) and the pull-up
+# A'Z'(B' + C' + D') + B'C'D'(A' + Z') is its complement, whose reset path runs
+# through four pfets. Both rows follow one column order and end on their rails,
+# so the inverter shares the rail contact at the left end.
+GATES = ["ZN", "Z", "C", "D", "B", "Z", "A", "B", "D", "C", "A"]
+N_ROW = ["Z", "VGND", "y", "ZN", "y", "ZN", Diff("x", contact=False), "y", Diff("t", contact=False),
+         Diff("s", contact=False), "VGND", "y"]
+P_ROW = ["Z", "VPWR", "u", Diff("pc", contact=False), Diff("pb", contact=False), "ZN",
+         Diff("pa", contact=False), "v", "VPWR", "v", "VPWR", "u"]
 
-# spare channel positions after the contacts of regions 1 to 4, 7 and 8
-SPARES = {1: 1, 2: 1, 3: 2, 4: 2, 7: 4, 8: 2}
+# spare channel positions after the contacts of regions 1, 4, 7, 8
+SPARES = {1: 1, 4: 3, 7: 2, 8: 1}
 
 
 def layout(rules, template):
-    return channel.compose("th34w2_1", 20, rules, template, GATES, N_ROW, P_ROW, 420, 420,
+    return channel.compose("th34w2_1", 17, rules, template, GATES, N_ROW, P_ROW, 420, 420,
                            {"A": "input", "B": "input", "C": "input", "D": "input", "Z": "output"},
                            spares=SPARES)
