@@ -14,15 +14,15 @@ MN9 s C VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MN10 VGND A y VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MN11 Z ZN VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pull-up strip in the same order
-MP1 VPWR Z u VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP2 u C pc VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP3 pc D pb VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP4 pb B ZN VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP5 ZN Z pa VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP6 pa A v VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP7 v B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP8 VPWR D v VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP9 v C VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP10 VPWR A u VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-MP11 Z ZN VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+MP1 VPWR Z u VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP2 u C pc VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP3 pc D pb VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP4 pb B ZN VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP5 ZN Z pa VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP6 pa A v VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP7 v B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP8 VPWR D v VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP9 v C VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP10 VPWR A u VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
+MP11 Z ZN VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.585 L=0.15
 .ENDS

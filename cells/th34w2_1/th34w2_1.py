@@ -11,11 +11,17 @@ N_ROW = ["Z", "VGND", "y", "ZN", "y", "ZN", Diff("x", contact=False), "y", Diff(
 P_ROW = ["Z", "VPWR", "u", Diff("pc", contact=False), Diff("pb", contact=False), "ZN",
          Diff("pa", contact=False), "v", "VPWR", "v", "VPWR", "u"]
 
-# spare channel positions after the contacts of regions 1, 4, 7, 8
-SPARES = {1: 1, 4: 3, 7: 2, 8: 1}
+# Every pfet is widened for the reset delay. The composer draws a row at one
+# width, since a narrower gate beside a wider region leaves its field poly
+# against the diffusion (poly.4). Above 0.485 um the top poly contact level is
+# lost, and from 0.59 um the rail contacts take a second cut.
+P_WIDTH = 585
+
+# spare channel positions after the contacts of regions 4, 5 and 8
+SPARES = {4: 3, 5: 3, 8: 3}
 
 
 def layout(rules, template):
-    return channel.compose("th34w2_1", 17, rules, template, GATES, N_ROW, P_ROW, 420, 420,
+    return channel.compose("th34w2_1", 19, rules, template, GATES, N_ROW, P_ROW, 420, P_WIDTH,
                            {"A": "input", "B": "input", "C": "input", "D": "input", "Z": "output"},
                            spares=SPARES)
