@@ -29,6 +29,10 @@ DELAY_LIMIT_NS = 1.0
 STACK_P = (0.42, 0.46, 0.55, 0.64, 0.74, 0.84)
 INVERTER_N = (0.42, 0.65)
 
+# The channel composer draws one width across a row, and from 0.59 um a rail
+# contact takes a second cut that its li levels cannot clear.
+ROW_P = (0.42, 0.46, 0.485, 0.55, 0.585)
+
 
 class SizingError(BenchError):
     pass
@@ -39,9 +43,10 @@ class Candidate:
     name: str
     stack_p: float
     inverter_n: float
+    row: bool = False
 
     def width(self, model, gate_net, drawn):
-        if model == PFET and gate_net.upper() in ("A", "B", "C", "D"):
+        if model == PFET and (self.row or gate_net.upper() in ("A", "B", "C", "D")):
             return self.stack_p
         if model == NFET and gate_net.upper() == INTERNAL_NODE:
             return self.inverter_n
@@ -49,8 +54,10 @@ class Candidate:
 
 
 def candidates():
-    return [Candidate(f"p{stack_p:.2f}_n{inverter_n:.2f}", stack_p, inverter_n)
-            for stack_p, inverter_n in product(STACK_P, INVERTER_N)]
+    found = [Candidate(f"p{stack_p:.2f}_n{inverter_n:.2f}", stack_p, inverter_n)
+             for stack_p, inverter_n in product(STACK_P, INVERTER_N)]
+    found += [Candidate(f"row_p{width:g}", width, 0.42, row=True) for width in ROW_P]
+    return found
 
 
 @dataclass
@@ -145,7 +152,7 @@ def widened(text, candidate):
                 value = width
             parameters.append(f"{key}={value:.6g}")
         out.append(" ".join(fields[:6] + parameters))
-    if roles != {(PFET, False), (NFET, True)}:
+    if not {(PFET, False), (NFET, True)} <= roles:
         raise SizingError("the netlist lacks input-gated pfets or the inverter's nfet")
     return "\n".join(out) + "\n"
 
@@ -317,6 +324,16 @@ def fastest(verdicts):
     return min(verdicts, key=lambda verdict: (verdict["delay"][SLOW]["delay_ns"], verdict["candidate"]["name"]))
 
 
+# the candidate to draw with the channel composer: the chosen one among those it
+# can draw, or else the fastest of them
+def drawable(verdicts):
+    rows = [verdict for verdict in verdicts if verdict["candidate"]["row"]]
+    try:
+        return choose(rows), True
+    except SizingError:
+        return fastest(rows), False
+
+
 def study(cell, netlist_path, out_dir, workers, chosen=None):
     target = gate(cell)
     data = target.data_inputs
@@ -379,7 +396,8 @@ def main(argv=None):
                 chosen = choose(verdicts)["candidate"]["name"]
             except SizingError:
                 chosen = None
-            quickest = fastest(verdicts)["candidate"]["name"]
+            drawn, meets = drawable(verdicts)
+            drawn = drawn["candidate"]["name"]
         except (BenchError, GateError, OSError) as error:
             print(f"benches.sizing: {cell}: {error}", file=sys.stderr)
             return 1
@@ -387,8 +405,10 @@ def main(argv=None):
         print(f"{cell}: {runs} ngspice runs in {elapsed:.0f} s on {netlist}")
         for line in table(verdicts):
             print(f"  {line}")
-        print(f"  chosen {chosen or 'none, no candidate meets every limit'}; fastest at {SLOW} {quickest}")
-        report[cell] = {"netlist": str(netlist), "verdicts": verdicts, "chosen": chosen, "fastest": quickest}
+        print(f"  chosen {chosen or 'none, no candidate meets every limit'}; drawn {drawn}, "
+              f"{'chosen' if meets else 'the fastest'} of the channel composer's row widths")
+        report[cell] = {"netlist": str(netlist), "verdicts": verdicts, "chosen": chosen, "drawn": drawn,
+                        "drawn_meets": meets}
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "results.json").write_text(json.dumps(report, indent=2) + "\n")

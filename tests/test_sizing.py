@@ -162,6 +162,7 @@ X0 pa A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0735 pd=0.77 as=0.126 ps=1.02 
 X1 zn Z pa VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0735 pd=0.77 as=0.0735 ps=0.77 w=0.42 l=0.15
 X2 Z zn VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1344 pd=1.48 as=0.0735 ps=0.77 w=0.42 l=0.15
 X3 zn A s VNB sky130_fd_pr__nfet_01v8 ad=0.0735 pd=0.77 as=0.0735 ps=0.77 w=0.42 l=0.15
+X4 Z zn VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1344 pd=1.48 as=0.0735 ps=0.77 w=0.42 l=0.15
 Cw0 A zn 1e-16
 .ends
 """
@@ -176,7 +177,7 @@ def test_widened_changes_the_input_pfets_and_the_inverter_nfet():
     assert lines["X0"].endswith("ad=0.147 pd=1.19 as=0.252 ps=1.44 w=0.84 l=0.15")
     assert lines["X2"].endswith("ad=0.208 pd=1.71 as=0.11375 ps=1 w=0.65 l=0.15")
     original = device_lines(EXTRACTED)
-    assert lines["X1"] == original["X1"] and lines["X3"] == original["X3"]
+    assert all(lines[name] == original[name] for name in ("X1", "X3", "X4"))
 
 
 def test_widened_keeps_the_wiring():
@@ -211,8 +212,8 @@ def test_missing_extracted_netlist_fails(tmp_path):
 
 def test_candidates_cover_the_grid():
     names = [candidate.name for candidate in sizing.candidates()]
-    assert len(names) == len(set(names)) == len(sizing.STACK_P) * len(sizing.INVERTER_N)
-    assert names[0] == "p0.42_n0.42"
+    assert len(names) == len(set(names)) == len(sizing.STACK_P) * len(sizing.INVERTER_N) + len(sizing.ROW_P)
+    assert names[0] == "p0.42_n0.42" and names[-1] == "row_p0.585"
 
 
 # the delay limit
@@ -255,3 +256,32 @@ def test_table_gives_both_corners():
     line = sizing.table([row])[1]
     assert line.split()[:9] == ["p0.42_n0.42", "14.00", "8.00", "6.00", "0.180", "0.220", "0.350", "1.200",
                                 "0.70"]
+
+
+def test_row_candidate_widens_every_pfet():
+    lines = device_lines(sizing.widened(EXTRACTED, sizing.Candidate("trial", 0.585, 0.42, row=True)))
+    assert all(lines[name].endswith("w=0.585 l=0.15") for name in ("X0", "X1", "X4"))
+    assert lines["X2"] == device_lines(EXTRACTED)["X2"]
+
+
+def drawn(name, energy, slow_ns, problems=(), row=True):
+    verdict = timed(name, energy, slow_ns, problems)
+    verdict["candidate"]["row"] = row
+    return verdict
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drawable_takes_the_chosen_row_candidate(order):
+    verdicts = [drawn("row_p0.55", 12e-15, 0.98), drawn("row_p0.585", 13e-15, 0.95),
+                drawn("p0.55_n0.42", 11e-15, 0.97, row=False)][::order]
+    chosen, meets = sizing.drawable(verdicts)
+    assert (chosen["candidate"]["name"], meets) == ("row_p0.55", True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drawable_falls_back_to_the_fastest_row_candidate(order):
+    late = ["ss_100C_1v60 slowest fall 1.1 ns is over 1 ns"]
+    verdicts = [drawn("row_p0.55", 12e-15, 1.1, late), drawn("row_p0.585", 13e-15, 1.03, late),
+                drawn("p0.64_n0.42", 14e-15, 0.9, row=False)][::order]
+    chosen, meets = sizing.drawable(verdicts)
+    assert (chosen["candidate"]["name"], meets) == ("row_p0.585", False)

@@ -22,7 +22,7 @@ The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on th
 
 RST has priority over A and B. While RST is high, Z is low whatever the inputs and the stored value. When RST falls with A and B high, Z rises, and otherwise Z stays low. The reset devices are the nfet MN1, which pulls Z low, and the pfet MP1, which opens the pull-up of Z.
 
-doc/layout.md describes how the cells are drawn and routed, and doc/sizing.md how their transistors were sized. doc/hold.md describes the bench that bounds how far Z moves in every partial assertion, doc/design_review.rst keeps the findings of the design review with the test or run that covers each, and doc/budget.md gives the stage times of CI.
+doc/layout.md describes how the cells are drawn and routed, and doc/sizing.md how their transistors were sized against the delay limit. doc/delay.md describes the bench that measures the slowest delay of each cell, doc/hold.md the two benches that bound how far Z moves in every partial assertion, doc/design_review.rst keeps the findings of the design review with the test or run that covers each, and doc/budget.md gives the stage times of CI.
 
 | port | direction | use |
 |---|---|---|
@@ -107,10 +107,19 @@ While a cell is being drawn, `signoff run signoff/zunal.toml --only drc,lvs,lef`
 
 The logic check runs the vectors of each [[cell]] entry, which `python -m zunal.vectors CELL` writes. They move one input a step and visit every input state from both stored values, so every partial assertion is held from Z high and from Z low, and on a reset cell RST is released with the data inputs in every state. A test checks the vectors of every library cell against the gate table.
 
-The spec check runs the hold bench on each cell, and the faults check plants the three faults of tests/faults/ in a copy of the project.
+The spec check runs three benches on each cell's extracted netlist at both corners.
+
+| spec row | bench | bound |
+|---|---|---|
+| delay_CELL | benches/delay.py, the slowest delay from the 50% point of the input that sets or resets Z, or of an edge of RST, to Z at half rail, with 5 fF on Z and 100 ps ramps | 1.0 ns |
+| hold_CELL | benches/hold.py, the largest movement of Z while 1 uA is driven into ZN against its stored value for 5 ns in each partial assertion | 10% of VDD |
+| hold_static_CELL | benches/hold.py --static, the distance of Z from its stored value at the operating point of each partial assertion with 10 nA driven into ZN, from a node-set at the stored value | 10% of VDD |
+
+The faults check plants the faults of tests/faults/ in a copy of the project.
 
 | fault | patch | must fail |
 |---|---|---|
 | th23_hold_removed | removes the four Z-gated devices of th23_1 | spec:hold_th23_1 |
+| th23_hold_removed_static | the same patch | spec:hold_static_th23_1 |
 | th34w2_weight_swapped | exchanges A and B at the devices of th34w2_1 | logic |
 | th22n_reset_dropped | removes the RST nfet of th22n_1 | logic |
