@@ -29,8 +29,8 @@ DELAY_LIMIT_NS = 1.0
 STACK_P = (0.42, 0.46, 0.55, 0.64, 0.74, 0.84)
 INVERTER_N = (0.42, 0.65)
 
-# The channel composer draws one width across a row, and from 0.59 um a rail
-# contact takes a second cut that its li levels cannot clear.
+# Both composers draw one width across a row, and from 0.59 um a rail contact of
+# the channel composer takes a second cut that its li levels cannot clear.
 ROW_P = (0.42, 0.46, 0.485, 0.55, 0.585)
 
 
@@ -324,8 +324,8 @@ def fastest(verdicts):
     return min(verdicts, key=lambda verdict: (verdict["delay"][SLOW]["delay_ns"], verdict["candidate"]["name"]))
 
 
-# the candidate to draw with the channel composer: the chosen one among those it
-# can draw, or else the fastest of them
+# the candidate to draw: the chosen one among those the composers can draw, or
+# else the fastest of them
 def drawable(verdicts):
     rows = [verdict for verdict in verdicts if verdict["candidate"]["row"]]
     try:
@@ -406,7 +406,7 @@ def main(argv=None):
         for line in table(verdicts):
             print(f"  {line}")
         print(f"  chosen {chosen or 'none, no candidate meets every limit'}; drawn {drawn}, "
-              f"{'chosen' if meets else 'the fastest'} of the channel composer's row widths")
+              f"{'chosen' if meets else 'the fastest'} of the row widths that the composers draw")
         report[cell] = {"netlist": str(netlist), "verdicts": verdicts, "chosen": chosen, "drawn": drawn,
                         "drawn_meets": meets}
 

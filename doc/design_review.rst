@@ -98,7 +98,7 @@ The architecture was reviewed before it was built and twice more as it grew. The
      - The flow runs with GPL_TIMING_DRIVEN=0, and the every-cell test reads the routed netlist too.
      - Work order 4.
    * - R18
-     - At 0.42 um and ss_100C_1v60 with 5 fF, th23_1 and th34w2_1 reset in up to 1.35 and 1.46 ns, over the 1.0 ns limit, and a composer that redraws before sizing draws each cell twice.
+     - At 0.42 um and ss_100C_1v60 with 5 fF, th23_1 and th34w2_1 reset in up to 1.35 and 1.45 ns, over the 1.0 ns limit, and a composer that redraws before sizing draws each cell twice.
      - high
      - Sizing against the limit comes first. Each cell has a delay spec row on its extracted netlist, and the sizing study takes the least energy among the sizings that meet the limit. The composer of work order 2b takes each column's band height from the CDL widths.
      - The spec rows delay_th22_1, delay_th23_1, delay_th22n_1 and delay_th34w2_1 of ``signoff run`` at both corners (benches/delay.py, doc/delay.md), and benches/sizing.py (doc/sizing.md). tests/test_delay.py compares one delay with a second simulation. Open for the composer's band heights (work order 2b) and for the cells that still miss the limit, which signoff/pending lists under zunal:spec:delay_CELL.

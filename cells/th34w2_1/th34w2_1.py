@@ -17,7 +17,8 @@ P_ROW = ["Z", "VPWR", "u", Diff("pc", contact=False), Diff("pb", contact=False),
 # lost, and from 0.59 um the rail contacts take a second cut.
 P_WIDTH = 585
 
-# spare channel positions after the contacts of regions 4, 5 and 8
+# three spare channel positions after the contacts of the fifth, sixth and
+# ninth regions
 SPARES = {4: 3, 5: 3, 8: 3}
 
 

@@ -16,9 +16,9 @@ The cells are drawn to the sky130_fd_sc_hd template. They are 2.72 um high on th
 | cell | width (sites) | area (um2) | devices, shared form | devices, unshared form |
 |---|---|---|---|---|
 | th22_1 | 8 | 10.01 | 12 | 12 |
-| th23_1 | 13 | 16.27 | 18 | 22 |
+| th23_1 | 14 | 17.52 | 18 | 22 |
 | th22n_1 | 9 | 11.26 | 14 | 14 |
-| th34w2_1 | 20 | 25.02 | 22 | 30 |
+| th34w2_1 | 19 | 23.77 | 22 | 30 |
 
 RST has priority over A and B. While RST is high, Z is low whatever the inputs and the stored value. When RST falls with A and B high, Z rises, and otherwise Z stays low. The reset devices are the nfet MN1, which pulls Z low, and the pfet MP1, which opens the pull-up of Z.
 

@@ -51,7 +51,7 @@ The transient form moves ZN by 5 fC in each hold, so it misses a floating ZN who
 
 The static deck contains one instance of the cell for each hold, each the copy with ZN as a port, and the holds are those of the transient form. Each instance has its own ideal DC sources on the inputs at the state under test, VPB tied to VPWR and VNB to VGND, and 5 fF on Z. A DC source drives 10 nA into ZN when Z stores 1 and out of ZN when Z stores 0, and a `.nodeset` puts the instance's ZN and Z at their stored values. One `op` in one ngspice process, in batch mode with one thread, solves every instance. A corner takes about 2 s.
 
-A partial-assertion state has two operating points in a cell that holds, and the node-set picks the stored one. Without the node-set, a good th23_1 settled 4 of its 6 holds at ss_100C_1v60 with Z at the other rail, in test_static_good_th23_without_the_node_set_settles_wrong of tests/test_hold.py, run by `.venv/bin/python -m pytest -s tests/test_hold.py` on commit c44b225 with the static form added.
+A partial-assertion state has two operating points in a cell that holds, and the node-set picks the stored one. Without the node-set, a good th23_1 settled 4 of its 6 holds at ss_100C_1v60 with Z at the other rail, in test_static_good_th23_without_the_node_set_settles_wrong of tests/test_hold.py, run by `.venv/bin/python -m pytest -s tests/test_hold.py` at commit 67b6c5e.
 
 The deck gives every node 1 Tohm to ground with ngspice's rshunt option, which draws at most 1.8 pA against the 10 nA. Without it, the Newton iteration from the node-set did not converge for th34w2_1 at tt_025C_1v80 in the state with D alone high and Z stored 0, where off devices leave internal nodes floating. ngspice then falls back to gmin stepping, source stepping and a transient from zero, none of which keeps the node-set, and still exits 0. In `signoff run signoff/zunal.toml --only spec,faults` on commit c44b225 with the static form but no shunt, the bench failed that corner on ngspice's note of gmin stepping, and the values ngspice printed had all seven holds stored 0 at Z high.
 
@@ -68,38 +68,29 @@ The static form exits with an error, and so gives no figure, when a SIGNOFF vari
 
 ## Results
 
-The figures of the transient form are from `signoff run signoff/zunal.toml` at commit 522a4f5, pinned to four cores, in which the spec check took 43 s for the four cells.
+The figures are from `signoff run signoff/zunal.toml` at commit cd3cf26, with th23_1 and th34w2_1 sized as doc/sizing.md describes. In the transient form each figure is the largest movement of Z. In the static form Z stays within 1.3e-6% of VDD of its stored rail and ZN within 0.5 mV of its own, and the table gives each cell's dz_pct and the largest distance of ZN from its stored rail.
 
-| cell | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
-|---|---|---|
-| th22_1 | 0.0154 | 0.0315 |
-| th23_1 | 0.0202 | 0.0386 |
-| th22n_1 | 0.0142 | 0.0312 |
-| th34w2_1 | 0.0197 | 0.0364 |
+| cell | transient, tt_025C_1v80 (%) | transient, ss_100C_1v60 (%) | static Z, tt (%) | static Z, ss (%) | static ZN, tt (mV) | static ZN, ss (mV) |
+|---|---|---|---|---|---|---|
+| th22_1 | 0.0154 | 0.0315 | 5.17e-7 | 8.83e-7 | 0.209 | 0.313 |
+| th23_1 | 0.0185 | 0.0342 | 4.11e-7 | 8.96e-7 | 0.262 | 0.362 |
+| th22n_1 | 0.0142 | 0.0312 | 3.91e-7 | 1.21e-6 | 0.209 | 0.313 |
+| th34w2_1 | 0.0208 | 0.0387 | 4.11e-7 | 8.97e-7 | 0.299 | 0.412 |
 
-The fault th23_hold_removed removes the four devices of th23_1 that Z gates, from its CDL and its layout. In `signoff run signoff/zunal.toml --only spec,faults` at commit 11cac4c, pinned to two cores, its copy failed hold_th23_1 with 87.7% at tt_025C_1v80 and 45.3% at ss_100C_1v60. A run of drc, lvs, logic and spec on a copy of commit 4c37b66, with the patch applied by hand and the fault's build run, passed lvs and logic and failed drc and hold_th23_1. The movement of each hold in the fault's run is below.
+The fault th23_hold_removed removes the four devices of th23_1 that Z gates, from its CDL and its layout, and must fail hold_th23_1. In the same run its copy failed the row with 88.9% at tt_025C_1v80 and 48.7% at ss_100C_1v60. The movement of each hold is below.
 
 | hold | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
 |---|---|---|
-| C from 0 | 0.02 | 0.05 |
-| B from 0 | 7.4 | 12.4 |
-| A from 0 | 8.5 | 17.5 |
-| C from 1 | 87.7 | 45.3 |
-| B from 1 | 35.6 | 25.3 |
-| A from 1 | 0.3 | 0.2 |
+| C from 0 | 0.01 | 0.05 |
+| B from 0 | 1.4 | 6.8 |
+| A from 0 | 0.24 | 1.6 |
+| C from 1 | 88.9 | 48.7 |
+| B from 1 | 10.5 | 8.5 |
+| A from 1 | 0.07 | 0.13 |
 
-The current moves 5 fC in each hold. Where devices that are on join other nodes to a floating ZN, its capacitance rises and Z moves much less, so the figure relies on the holds in which ZN stands nearly alone.
+The current moves 5 fC in each hold. Where devices that are on join other nodes to a floating ZN, its capacitance rises and Z moves much less, so the transient form catches this fault in one or two of its six holds.
 
-The figures of the static form are from `signoff run signoff/zunal.toml --only spec,faults` on commit c44b225 with the static form added, pinned to two cores. The table gives each cell's dz_pct and the largest distance of ZN from its stored rail. Z stays within 1.3e-6% of VDD of its stored rail, and ZN within 0.7 mV of its own.
-
-| cell | Z, tt_025C_1v80 (%) | Z, ss_100C_1v60 (%) | ZN, tt_025C_1v80 (mV) | ZN, ss_100C_1v60 (mV) |
-|---|---|---|---|---|
-| th22_1 | 5.17e-7 | 8.83e-7 | 0.209 | 0.313 |
-| th23_1 | 5.16e-7 | 8.35e-7 | 0.367 | 0.549 |
-| th22n_1 | 3.91e-7 | 1.21e-6 | 0.209 | 0.313 |
-| th34w2_1 | 5.17e-7 | 8.35e-7 | 0.454 | 0.679 |
-
-The fault th23_hold_removed_static applies the patch of th23_hold_removed and must fail hold_static_th23_1. In the same run its copy failed the row with Z at the other rail, 100%, in all six holds at both corners. ZN went past the other rail, 1.90 V to 1.94 V from its stored rail at ss_100C_1v60 and 2.17 V to 2.27 V at tt_025C_1v80. The test test_static_th23_without_hold_devices_loses_every_hold of tests/test_hold.py shows the same at ss_100C_1v60 on the extracted netlist with the four devices deleted.
+The fault th23_hold_removed_static applies the same patch and must fail hold_static_th23_1. In the same run its copy failed the row with Z at the other rail, 100%, in all six holds at both corners. ZN went past the other rail, 1.89 V to 1.93 V from its stored rail at ss_100C_1v60 and 2.17 V to 2.25 V at tt_025C_1v80. The test test_static_th23_without_hold_devices_loses_every_hold of tests/test_hold.py shows the same at ss_100C_1v60 on the extracted netlist with the four devices deleted.
 
 ## Hand calculation
 
@@ -140,4 +131,4 @@ The depletion term takes silicon's permittivity as 11.7 times that of free space
 | measured over predicted | 0.982 |
 | test bound | 0.7 to 1.4 |
 
-The wiring alone would predict 0.510 V/ns, a ratio of 0.48, so the device terms are needed for agreement. The figures are from `.venv/bin/python -m pytest -s tests/test_hold.py` at commit ec803dd.
+The wiring alone would predict 0.510 V/ns, a ratio of 0.48, so the device terms are needed for agreement. The figures are from `.venv/bin/python -m pytest -s tests/test_hold.py` at commit ec803dd, with every device of th23_1 at 0.42 um. On the drawing of commit 67b6c5e, with every pfet at 0.585 um, the same test gives 4.690 fF, a predicted slew of 0.2132 V/ns against 0.2106 V/ns measured, and a ratio of 0.988.

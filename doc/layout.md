@@ -30,20 +30,26 @@ The poly contacts of adjacent columns must be two levels apart unless the region
 
 ## Channel composer
 
-th23_1 is still drawn by the composer of zunal/channel.py, which the grid composer replaces. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions that th23_1 takes after its second and fourth regions. The grid router has not routed th23_1 in any column order tried from 11 to 15 sites, so th23_1 keeps this layout until one is found.
+th23_1 and th34w2_1 are drawn by the composer of zunal/channel.py, which the grid composer replaces. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions after the contacts of chosen regions.
 
-th34w2_1 is drawn by this composer as well, in the column order A Z Z A B C D C D B ZN, 20 sites wide with twelve spare positions. Its pull-down places the parallel B, C and D devices next to ZN, so that the node between the parallel groups stays off ZN while the gate resets. An 18-site order with A and Z next to ZN routed, but its Z fell too late after reset at ss_100C_1v60. The channel router found no clash-free routing for the orders and spare positions tried at 14 to 17 sites. A 16-site layout of the grid composer, 20.02 um2 with 11.10 fF of wiring, passed drc, abutment, lvs, pex, lef and original but failed the logic check at ss_100C_1v60 in the same way, with Z at 0.87 V 1.8 ns after the last input fell, so it is not in the library. A narrower th34w2_1 needs a faster reset path first.
+Both composers draw one width across a row. A gate narrower than the diffusion regions beside it would leave its field poly against the diffusion edge (poly.4) and a notch under difftap.3, so the pfets that are widened for the delay limit, as doc/sizing.md describes, take the whole p row with them. The poly contacts sit in the channel below the p strip, so from 0.49 um the channel loses its top poly contact level, and from 0.59 um the rail contact beside a widened pfet takes a second cut, which pushes the li levels down onto the n row. The widest p row that the channel composer draws in either cell is 0.585 um.
+
+The channel router lets a pin net take a met1 jumper, which the LEF covers with an obstruction, so a layout that routes in the channel can still leave a pin that OpenROAD cannot reach. The searches below kept only layouts that pass `make route`.
+
+th23_1 has every pfet at 0.585 um in the column order A C C Z B A Z B ZN, 14 sites wide, with spare positions after the contacts of the second, third, fifth and sixth regions. Every node of its two networks joins an even count of devices, so each row starts and ends on its rail, which leaves four gate orders common to both rows, their mirrors, and the inverter at either end. With two poly contact levels, this order at 14 sites was the only layout among the orders and spare settings tried that routed and passed `make route`. At 13 sites one order routed, but with pin B under a jumper.
+
+th34w2_1 is drawn in the form whose pull-up A'Z'(B' + C' + D') + B'C'D'(A' + Z') resets ZN through four pfets, with its dual (A + Z + BCD)(B + C + D + AZ) as the pull-down. Its column order is ZN Z C D B Z A B D C A, found among the 1,008 gate orders common to both networks that end on the rails, and it is 19 sites wide with three spare positions after the contacts of the fifth, sixth and ninth regions. With 0.42 um pfets the same order routes at 17 sites, and with every pfet at 0.585 um none of the spare settings tried at 17 or 18 sites routed. The former form (B' + C' + D')(A'Z' + B'C'D')(A' + Z') resets through five pfets. Drawn at 20 sites with every pfet at 0.585 um, its Z fell in 1.185 ns at ss_100C_1v60, against 1.065 ns for the form in the library.
 
 ## Cells
 
-The widths, device counts and the met1 inside the rails of th22_1 and th23_1 are read from the layouts built at commit fe18781, those of th22n_1 from the layout built at commit ba140e3, those of th34w2_1 from the layout built at commit 7d6d9d6, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
+The widths, device counts and the met1 inside the rails of th22_1 are read from the layout built at commit fe18781, those of th22n_1 from the layout built at commit ba140e3, those of th23_1 and th34w2_1 from the layouts built at commit cd3cf26, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
 
 | cell | composer | sites | devices | wiring (fF) | wiring without rails and bodies (fF) | met1 between the rails (um2) | mcons between the rails |
 |---|---|---|---|---|---|---|---|
 | th22_1 | grid | 8 | 12 | 5.07 | 3.27 | 0.28 | 2 |
-| th23_1 | channel | 13 | 18 | 9.39 | 6.68 | 2.46 | 13 |
+| th23_1 | channel | 14 | 18 | 9.83 | 6.99 | 2.56 | 14 |
 | th22n_1 | grid | 9 | 14 | 5.64 | 3.64 | 0.29 | 2 |
-| th34w2_1 | channel | 20 | 22 | 13.40 | 9.51 | 3.47 | 12 |
+| th34w2_1 | channel | 19 | 22 | 13.18 | 9.46 | 3.40 | 16 |
 | sky130_fd_sc_hd__maj3_1 | kit | 8 | 14 | 5.07 | 3.31 | 0 | 0 |
 | sky130_fd_sc_hd__and3b_1 | kit | 7 | 10 | 4.38 | 2.73 | 0 | 0 |
 
