@@ -16,10 +16,24 @@ HOLD_NS = 5.0
 STATIC_CURRENT_A = 1e-8
 STATIC_SHUNT_OHM = 1e12
 STEP_PS = 2
+RAILS = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 
 
 class BenchError(Exception):
     pass
+
+
+def environment():
+    missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
+    settings = {key: os.environ[key] for key in ENVIRONMENT}
+    try:
+        settings["SIGNOFF_VDD"] = float(settings["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {settings['SIGNOFF_VDD']!r}, not a number") from None
+    return settings
 
 
 def hold_states(cell):

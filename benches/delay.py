@@ -1,12 +1,11 @@
 import argparse
-import os
 import re
 import sys
 from itertools import permutations
 from pathlib import Path
 
-from benches.common import (LOAD_F, BenchError, Timeline, control, entry_state, parse_measures,
-                            run_ngspice)
+from benches.common import (LOAD_F, RAILS, BenchError, Timeline, control, entry_state,
+                            environment, parse_measures, run_ngspice)
 from benches.hold import with_internal_port
 from zunal.gates import OUTPUT_PIN, GateError, gate, next_state, states
 
@@ -15,8 +14,6 @@ WINDOW_NS = 3.0
 SETTLE_NS = 3.0
 RAIL_SHARE = 0.1
 EDGES = {0: "rise", 1: "fall"}
-RAILS = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
-ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 MEASURES = ("tin", "tz", "zbefore", "zafter")
 FAILED_MEASURE = re.compile(r"^\s*error:\s*measure\s+(\w+)", re.I)
 
@@ -233,18 +230,6 @@ def slowest(measured):
         figures[f"{edge}_ns"] = max(chosen)
     figures["delay_ns"] = max(figures["rise_ns"], figures["fall_ns"])
     return figures
-
-
-def environment():
-    missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
-    settings = {key: os.environ[key] for key in ENVIRONMENT}
-    try:
-        settings["SIGNOFF_VDD"] = float(settings["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {settings['SIGNOFF_VDD']!r}, not a number") from None
-    return settings
 
 
 def main(argv=None):

@@ -1,21 +1,18 @@
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from benches.common import (LOAD_F, STATIC_CURRENT_A, STATIC_SHUNT_OHM, BenchError, Timeline, control,
-                            disturb, disturbance_source, entry_state, hold_names, hold_states, held,
-                            parse_measures, run_ngspice)
+from benches.common import (LOAD_F, RAILS, STATIC_CURRENT_A, STATIC_SHUNT_OHM, BenchError,
+                            Timeline, control, disturb, disturbance_source, entry_state, environment,
+                            hold_names, hold_states, held, parse_measures, run_ngspice)
 from zunal.gates import INTERNAL_NODE, OUTPUT_PIN, GateError, gate, next_state
 
 RAIL_SHARE = 0.1
-RAILS = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
 # ngspice falls back to gmin stepping, source stepping and then a transient from
 # zero, none of which keeps the node-set, and still exits 0, so any of its notes
 # on these is an error.
 NOT_CONVERGED = re.compile(r"gmin stepping|source stepping|transient op|singular|converge|abort|fail", re.I)
-ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 
 
 def sequence(cell):
@@ -278,18 +275,6 @@ def figure(holds, vdd):
     if not holds:
         raise BenchError("no hold was measured")
     return 100 * max(hold["move"] for hold in holds) / vdd
-
-
-def environment():
-    missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
-    settings = {key: os.environ[key] for key in ENVIRONMENT}
-    try:
-        settings["SIGNOFF_VDD"] = float(settings["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {settings['SIGNOFF_VDD']!r}, not a number") from None
-    return settings
 
 
 def main(argv=None):

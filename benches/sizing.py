@@ -10,7 +10,7 @@ from itertools import product
 from pathlib import Path
 
 from benches import delay
-from benches.common import (LOAD_F, SETTLE_NS, SLOT_NS, BenchError, Timeline, control, disturb,
+from benches.common import (LOAD_F, RAILS, SETTLE_NS, SLOT_NS, BenchError, Timeline, control, disturb,
                             disturbance_source, hold_names, hold_states, held, parse_measures,
                             run_ngspice)
 from benches.hold import with_internal_port
@@ -219,8 +219,7 @@ def deck(netlist, inputs, corner_data, holds=(), load=LOAD_F, fixture=()):
     current, hold_measures, plan["holds"] = disturb(line, holds, z)
     measures += hold_measures
 
-    rails = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
-    nodes = " ".join(rails.get(port.upper(), port.lower()) for port in netlist.ports)
+    nodes = " ".join(RAILS.get(port.upper(), port.lower()) for port in netlist.ports)
     text = [
         f"* sizing {netlist.name} {corner_data.name}",
         *models(corner_data),

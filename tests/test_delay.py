@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import delay
+from benches import common, delay
 from benches.common import BenchError
 from zunal.gates import Gate, Not, Pin, all_of, conjunction, disjunction, none_of
 
@@ -265,7 +265,7 @@ def settings(tmp_path, **changes):
 
 
 def test_command_without_signoff_fails(monkeypatch, capsys):
-    for key in delay.ENVIRONMENT:
+    for key in common.ENVIRONMENT:
         monkeypatch.delenv(key, raising=False)
     assert delay.main(["th22_1"]) == 1
     assert "not set" in capsys.readouterr().err

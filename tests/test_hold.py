@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import hold
+from benches import common, hold
 from benches.common import BenchError
 from zunal.gates import Gate, Not, Pin, all_of, conjunction, disjunction, none_of
 
@@ -179,10 +179,11 @@ def test_state_names():
 
 # the command
 
-def test_command_without_signoff_fails(monkeypatch, capsys):
-    for key in hold.ENVIRONMENT:
+@pytest.mark.parametrize("form", [[], ["--static"]])
+def test_command_without_signoff_fails(monkeypatch, capsys, form):
+    for key in common.ENVIRONMENT:
         monkeypatch.delenv(key, raising=False)
-    assert hold.main(["th22_1"]) == 1
+    assert hold.main([*form, "th22_1"]) == 1
     assert "not set" in capsys.readouterr().err
 
 
@@ -195,13 +196,14 @@ def test_command_with_a_garbled_vdd_fails(monkeypatch, tmp_path, capsys):
     assert "not a number" in capsys.readouterr().err
 
 
-def test_command_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("form", [[], ["--static"]])
+def test_command_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys, form):
     settings = {"SIGNOFF_NETLIST": str(EXTRACTED / "th22_1.spice"),
                 "SIGNOFF_HEADER": str(tmp_path / "no_header.spice"),
                 "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": str(VDD), "SIGNOFF_CORNER": TYPICAL}
     for key, value in settings.items():
         monkeypatch.setenv(key, value)
-    assert hold.main(["th22_1"]) == 1
+    assert hold.main([*form, "th22_1"]) == 1
     assert "ngspice" in capsys.readouterr().err
 
 
@@ -446,23 +448,6 @@ def test_static_run_that_does_not_converge_fails(tmp_path):
     text = text.replace("vgnd vgnd 0 0\n", "vgnd vgnd 0 0\n.options noopiter gminsteps=0 srcsteps=0\n")
     with pytest.raises(BenchError, match="no operating point"):
         hold.solve(tmp_path, text, plan, names, VDD)
-
-
-def test_static_command_without_signoff_fails(monkeypatch, capsys):
-    for key in hold.ENVIRONMENT:
-        monkeypatch.delenv(key, raising=False)
-    assert hold.main(["--static", "th22_1"]) == 1
-    assert "not set" in capsys.readouterr().err
-
-
-def test_static_command_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys):
-    settings = {"SIGNOFF_NETLIST": str(EXTRACTED / "th22_1.spice"),
-                "SIGNOFF_HEADER": str(tmp_path / "no_header.spice"),
-                "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": str(VDD), "SIGNOFF_CORNER": TYPICAL}
-    for key, value in settings.items():
-        monkeypatch.setenv(key, value)
-    assert hold.main(["--static", "th22_1"]) == 1
-    assert "ngspice" in capsys.readouterr().err
 
 
 def test_static_command_prints_every_state_and_the_figure(monkeypatch, tmp_path, capsys):
