@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from zunal.gates import INTERNAL_NODE, RESET_PIN, gate, next_state, states
+from zunal.gates import INTERNAL_NODE, OUTPUT_PIN, RESET_PIN, gate, next_state, states
 
 SLOT_NS = 0.5
 RAMP_NS = 0.1
@@ -114,6 +114,21 @@ def disturb(line, holds, z):
 
 def disturbance_source(current):
     return f"izn 0 {INTERNAL_NODE.lower()} pwl({' '.join(current)})"
+
+
+# the cell between ideal rails with 5 fF on Z and a PWL source on each input
+def testbench(title, header, netlist, name, ports, line, vdd):
+    nodes = " ".join(RAILS.get(port.upper(), port.lower()) for port in ports)
+    return [
+        title,
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"xcell {nodes} {name}",
+        f"vpwr vpwr 0 {vdd:g}",
+        "vgnd vgnd 0 0",
+        f"cload {OUTPUT_PIN.lower()} 0 {LOAD_F:g}",
+        *(f"v{pin.lower()} {pin.lower()} 0 pwl({line.pwl(pin, vdd)})" for pin in line.inputs),
+    ]
 
 
 def control(line, measures):

@@ -4,8 +4,8 @@ import sys
 from itertools import permutations
 from pathlib import Path
 
-from benches.common import (LOAD_F, RAILS, BenchError, Timeline, control, entry_state,
-                            environment, parse_measures, run_ngspice)
+from benches.common import (BenchError, Timeline, control, entry_state, environment, parse_measures,
+                            run_ngspice, testbench)
 from benches.hold import with_internal_port
 from zunal.gates import OUTPUT_PIN, GateError, gate, next_state, states
 
@@ -133,16 +133,8 @@ def deck(cell, name, ports, header, netlist, vdd, corner, plan):
     target = gate(cell)
     line = Timeline(target.inputs)
     measures = stimulus(line, plan, vdd)
-    nodes = " ".join(RAILS.get(port.upper(), port.lower()) for port in ports)
     text = [
-        f"* delay {target.name} {corner}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f"xcell {nodes} {name}",
-        f"vpwr vpwr 0 {vdd:g}",
-        "vgnd vgnd 0 0",
-        f"cload {OUTPUT_PIN.lower()} 0 {LOAD_F:g}",
-        *(f"v{pin.lower()} {pin.lower()} 0 pwl({line.pwl(pin, vdd)})" for pin in target.inputs),
+        *testbench(f"* delay {target.name} {corner}", header, netlist, name, ports, line, vdd),
         *control(line, measures),
     ]
     return "\n".join(text) + "\n"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from benches.common import (LOAD_F, RAILS, STATIC_CURRENT_A, STATIC_SHUNT_OHM, BenchError,
                             Timeline, control, disturb, disturbance_source, entry_state, environment,
-                            hold_names, hold_states, held, parse_measures, run_ngspice)
+                            hold_names, hold_states, held, parse_measures, run_ngspice, testbench)
 from zunal.gates import INTERNAL_NODE, OUTPUT_PIN, GateError, gate, next_state
 
 RAIL_SHARE = 0.1
@@ -149,16 +149,8 @@ def deck(cell, name, ports, header, netlist, vdd, corner, holds, slew=None):
                                 f"from={hold['on']:.4f}n to={hold['off']:.4f}n")
                 names.append(f"{label}{index}")
 
-    nodes = " ".join(RAILS.get(port.upper(), port.lower()) for port in ports)
     text = [
-        f"* hold {target.name} {corner}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f"xcell {nodes} {name}",
-        f"vpwr vpwr 0 {vdd:g}",
-        "vgnd vgnd 0 0",
-        f"cload {z} 0 {LOAD_F:g}",
-        *(f"v{pin.lower()} {pin.lower()} 0 pwl({line.pwl(pin, vdd)})" for pin in target.inputs),
+        *testbench(f"* hold {target.name} {corner}", header, netlist, name, ports, line, vdd),
         disturbance_source(current),
         *control(line, measures),
     ]
