@@ -36,7 +36,7 @@ Both composers draw one width across a row. A gate narrower than the diffusion r
 
 The channel router lets a pin net take a met1 jumper, which the LEF covers with an obstruction, so a layout that routes in the channel can still leave a pin that OpenROAD cannot reach. The searches below kept only layouts that pass `make route`.
 
-th23_1 has every pfet at 0.585 um in the column order A C C Z B A Z B ZN, 14 sites wide, with spare positions after the contacts of the second, third, fifth and sixth regions. Every node of its two networks joins an even count of devices, so each row starts and ends on its rail, which leaves four gate orders common to both rows, their mirrors, and the inverter at either end. With two poly contact levels, this order at 14 sites was the only layout among the orders and spare settings tried that routed and passed `make route`. At 13 sites one order routed, but with pin B under a jumper.
+th23_1 has every pfet at 0.585 um in the column order A C C Z B A Z B ZN, 14 sites wide, with spare positions after the contacts of the second, third, fifth and sixth regions. Every node of its two networks joins an even count of devices, so each row starts and ends on its rail, which leaves four gate orders common to both rows, in two pairs of mirrors, each with the inverter at either end. With two poly contact levels, this order at 14 sites was the only layout among the orders and spare settings tried that routed and passed `make route`. At 13 sites the layouts that routed left pin B under a jumper.
 
 th34w2_1 is drawn in the form whose pull-up A'Z'(B' + C' + D') + B'C'D'(A' + Z') resets ZN through four pfets, with its dual (A + Z + BCD)(B + C + D + AZ) as the pull-down. Its column order is ZN Z C D B Z A B D C A, found among the 1,008 gate orders common to both networks that end on the rails, and it is 19 sites wide with three spare positions after the contacts of the fifth, sixth and ninth regions. With 0.42 um pfets the same order routes at 17 sites, and with every pfet at 0.585 um none of the spare settings tried at 17 or 18 sites routed. The former form (B' + C' + D')(A'Z' + B'C'D')(A' + Z') resets through five pfets. Drawn at 20 sites with every pfet at 0.585 um, its Z fell in 1.185 ns at ss_100C_1v60, against 1.065 ns for the form in the library.
 
