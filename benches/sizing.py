@@ -24,6 +24,7 @@ SLOW = "ss_100C_1v60"
 
 RAIL_SHARE = 0.1
 DELAY_LIMIT_NS = 1.0
+DATA_PINS = ("A", "B", "C", "D")
 
 # 0.42 um is the least width that the combined models bin at L = 0.15 um for either device.
 STACK_P = (0.42, 0.46, 0.55, 0.64, 0.74, 0.84)
@@ -46,7 +47,7 @@ class Candidate:
     row: bool = False
 
     def width(self, model, gate_net, drawn):
-        if model == PFET and (self.row or gate_net.upper() in ("A", "B", "C", "D")):
+        if model == PFET and (self.row or gate_net.upper() in DATA_PINS):
             return self.stack_p
         if model == NFET and gate_net.upper() == INTERNAL_NODE:
             return self.inverter_n
@@ -117,42 +118,41 @@ def widened(text, candidate):
     roles = set()
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6:
+        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6 or \
+                fields[5] not in (NFET, PFET):
             out.append(line)
             continue
-        model, gate_net = fields[5], fields[2]
-        if model not in (NFET, PFET):
-            out.append(line)
-            continue
-        values = {}
+        model, gate_net = fields[5], fields[2].upper()
+        parameters = {}
         for field in fields[6:]:
             key, _, value = field.partition("=")
             if not NUMBER.fullmatch(value):
                 raise SizingError(f"line {number}: cannot read {field!r} of {fields[0]}")
-            values[key.lower()] = float(value)
-        if "w" not in values:
+            parameters[key] = float(value)
+        drawn = next((value for key, value in parameters.items() if key.lower() == "w"), None)
+        if drawn is None:
             raise SizingError(f"line {number}: cannot read the width of {fields[0]}")
-        drawn = values["w"]
-        if candidate.width(model, gate_net, None) is not None:
-            roles.add((model, gate_net.upper() == INTERNAL_NODE))
+        if model == PFET and gate_net in DATA_PINS:
+            roles.add("input-gated pfets")
+        if model == NFET and gate_net == INTERNAL_NODE:
+            roles.add("the inverter's nfet")
+
         width = candidate.width(model, gate_net, drawn)
         if abs(width - drawn) < 1e-9:
             out.append(line)
             continue
-
-        parameters = []
-        for field in fields[6:]:
-            key, _, value = field.partition("=")
-            value = float(value)
+        scaled = []
+        for key, value in parameters.items():
             if key.lower() in ("ad", "as"):
                 value *= width / drawn
             elif key.lower() in ("pd", "ps"):
                 value += width - drawn
             elif key.lower() == "w":
                 value = width
-            parameters.append(f"{key}={value:.6g}")
-        out.append(" ".join(fields[:6] + parameters))
-    if not {(PFET, False), (NFET, True)} <= roles:
+            scaled.append(f"{key}={value:.6g}")
+        out.append(" ".join(fields[:6] + scaled))
+
+    if len(roles) < 2:
         raise SizingError("the netlist lacks input-gated pfets or the inverter's nfet")
     return "\n".join(out) + "\n"
 
@@ -262,8 +262,7 @@ def switching_problems(cell, measurement):
     vdd = measurement.vdd
     problems = []
     for pins, (z_data, z_null) in zip(measurement.patterns, measurement.switching):
-        levels = dict.fromkeys(target.inputs, 0) | dict.fromkeys(pins, 1)
-        expected = next_state(target, levels, 0)
+        expected = next_state(target, dict.fromkeys(target.inputs, 0) | dict.fromkeys(pins, 1), 0)
         name = "".join(pins) or "none"
         if abs(z_data - vdd * expected) >= RAIL_SHARE * vdd:
             problems.append(f"pattern {name}: Z at {z_data:.3f} V after DATA, expected {expected}")

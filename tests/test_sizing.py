@@ -285,3 +285,9 @@ def test_drawable_falls_back_to_the_fastest_row_candidate(order):
                 drawn("p0.64_n0.42", 14e-15, 0.9, row=False)][::order]
     chosen, meets = sizing.drawable(verdicts)
     assert (chosen["candidate"]["name"], meets) == ("row_p0.585", False)
+
+
+def test_row_candidate_without_input_gated_pfets_fails():
+    text = EXTRACTED.replace("X0 pa A", "X0 pa Z")
+    with pytest.raises(SizingError, match="lacks"):
+        sizing.widened(text, sizing.Candidate("trial", 0.585, 0.42, row=True))
