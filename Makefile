@@ -4,6 +4,7 @@ SHELL := bash
 .DELETE_ON_ERROR:
 
 LIBRARY_CELLS := th22_1 th22n_1 th23_1 th34w2_1
+COMPOSED_CELLS := th22_1
 CELLS ?= $(LIBRARY_CELLS)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 KIT := sky130_fd_sc_hd
@@ -36,7 +37,7 @@ endef
 # in the library is removed before the stage writes its own.
 prune = rm -f $(filter-out $(LIBRARY_CELLS:%=$(BUILD)/$(1)/%.$(2)),$(wildcard $(BUILD)/$(1)/*.$(2)));
 
-.PHONY: library venv template layout lef extract verilog liberty xor route test signoff check views clean
+.PHONY: library venv template plans layout lef extract verilog liberty xor route test signoff check views clean
 
 library: layout lef extract verilog liberty
 
@@ -52,6 +53,12 @@ $(INSTALLED): pyproject.toml
 
 template: $(INSTALLED)
 	$(call timed,template,$(PY) -m zunal.template --kit $(KIT) --out templates/$(KIT).toml)
+
+# The composer keeps each cell's plan beside its CDL, and a layout built from
+# changed inputs solves again in build/plans until this target stores it.
+plans: $(INSTALLED)
+	$(call timed,plans,for cell in $(filter $(COMPOSED_CELLS),$(CELLS)); do \
+	  $(PY) -m zunal.compose $$cell --store; done)
 
 layout: $(INSTALLED)
 	$(call timed,layout,\

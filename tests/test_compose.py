@@ -1,21 +1,21 @@
+import dataclasses
+from pathlib import Path
+
 import pytest
 from conftest import Pieces
 
-from zunal import compose, layout, wiring
+from zunal import compose, layout
 from zunal import rules as rule_table
 from zunal.geometry import GeometryError, boolean, um
 
 RULES = rule_table.load()
 TEMPLATE = layout.load_template()
-TH22 = layout.source("th22_1")
-PINS = {"A": "input", "B": "input", "Z": "output"}
-SITES = {"th22_1": 8, "th22n_1": 9, "th23_1": 14, "th34w2_1": 19}
+CASES = Path(__file__).resolve().parent / "cases" / "compose"
+COMPOSED = ["th22_1"]
 
 
-def th22(sites=8, n_row=None, p_row=None):
-    n_row = TH22.row(TH22.N_NETS) if n_row is None else n_row
-    p_row = TH22.row(TH22.P_NETS) if p_row is None else p_row
-    return compose.compose("th22_1", sites, RULES, TEMPLATE, TH22.GATES, n_row, p_row, PINS)
+def case_plan(name, most, **options):
+    return compose.plan(name, RULES, TEMPLATE, schematic=CASES / f"{name}.cdl", most=most, cache=None, **options)
 
 
 @pytest.fixture(scope="module", params=layout.cell_names())
@@ -23,11 +23,14 @@ def cell(request):
     return layout.build(request.param)
 
 
-# cells drawn by this composer, whose routing holds the wiring grid
-@pytest.fixture(scope="module", params=[name for name in layout.cell_names()
-                                        if "grid" in layout.build(name).routing])
+@pytest.fixture(scope="module", params=COMPOSED)
 def composed(request):
     return layout.build(request.param)
+
+
+@pytest.fixture(scope="module")
+def and2():
+    return case_plan("and2_1", 5)
 
 
 def test_labels_sit_on_their_layers(cell):
@@ -37,69 +40,193 @@ def test_labels_sit_on_their_layers(cell):
         assert boolean([label.rect], cell.drawn(label.layer), "not") == [], label.text
 
 
+# plans
+
+@pytest.mark.parametrize("name", COMPOSED)
+def test_plan_equals_its_fixture(name):
+    fixture = Path(__file__).resolve().parent / "cases" / f"{name}.plan"
+    assert layout.build(name).plan.text() == fixture.read_text()
+
+
+@pytest.mark.parametrize("name", COMPOSED)
+def test_committed_plan_is_that_of_the_current_inputs(name):
+    source = layout.source(name)
+    schematic = layout.schematic_path(name)
+    key = compose._cache_key(name, schematic, RULES, TEMPLATE, source.ORDER, source.MOST_SITES,
+                             compose.DETERMINISTIC_LIMIT)
+    n_devices, p_devices, pins = compose.devices(schematic, name)
+    candidates = compose.ranked(compose.placements(name, n_devices, p_devices, pins, RULES, source.ORDER))
+    stored = compose._load(schematic.with_suffix(".plan.json"), key, candidates)
+    assert stored is not None
+    assert stored.text() == layout.build(name).plan.text()
+
+
+def test_committed_plan_is_used_only_for_its_own_inputs(tmp_path):
+    cdl = tmp_path / "buf_1.cdl"
+    cdl.write_text((CASES / "buf_1.cdl").read_text())
+    first = compose.plan("buf_1", RULES, TEMPLATE, schematic=cdl, most=4, cache=tmp_path / "build")
+    stored = (tmp_path / "build" / "buf_1.json").read_text()
+    (tmp_path / "buf_1.plan.json").write_text(stored.replace('"sites": 4', '"sites": 5'))
+    assert compose.plan("buf_1", RULES, TEMPLATE, schematic=cdl, most=4, cache=tmp_path / "build").sites == 5
+    cdl.write_text(cdl.read_text().replace("* two inverters", "* two inverters, changed"))
+    assert compose.plan("buf_1", RULES, TEMPLATE, schematic=cdl, most=4, cache=tmp_path / "build").text() == first.text()
+
+
+def test_plan_infeasible_at_one_width_is_taken_at_the_next(and2):
+    assert and2.placement.sites == 4
+    assert (and2.sites, and2.tried) == (5, [4, 5])
+
+
+def test_plan_is_refused_when_no_width_up_to_the_most_routes():
+    with pytest.raises(compose.ComposeError, match=r"and2_1: no plan routes at any width from 4 to 4 sites; "
+                                                   r"widths tried: 4 sites"):
+        case_plan("and2_1", 4)
+
+
+def test_solver_stopped_at_its_limit_fails_with_the_cell_and_widths():
+    with pytest.raises(compose.ComposeError, match=r"and2_1: the plan at 5 sites .* undecided at the limit.*"
+                                                   r"widths tried: 4 sites, 5 sites"):
+        case_plan("and2_1", 5, limit=0.001)
+
+
+def test_pins_carry_no_met1_and_have_an_access_point(and2):
+    for net in ("A", "B", "Z"):
+        assert not [key for key in and2.nets[net] if key[0] in ("m1", "m1h", "m1v", "mcon")]
+        assert net in and2.access
+
+
+def test_met1_near_an_access_point_is_refused(and2):
+    plan = and2
+    model = compose.Model("and2_1", RULES, TEMPLATE, plan.placement, plan.sites, plan.pins, plan.loop)
+    model.build()
+    net = "Z"
+    s, k = plan.access[net]
+    access = ("access", net, s, k)
+    near = [(a, b, bound) for a, b, bound, any_net in model.conflicts()
+            if access in (a, b) and ({a[0], b[0]} & {"m1", "m1h", "m1v", "mcon"})]
+    assert near and any(bound is None for a, b, bound in near)
+
+
+def test_narrower_placement_is_taken_in_either_order(monkeypatch):
+    n_devices, p_devices, pins = compose.devices(CASES / "buf_1.cdl", "buf_1")
+    (narrow,) = compose.placements("buf_1", n_devices, p_devices, pins, RULES)
+    wide = dataclasses.replace(narrow, width=narrow.width + 100)
+    for offered in ([narrow, wide], [wide, narrow]):
+        monkeypatch.setattr(compose, "placements", lambda *args, offered=offered: offered)
+        assert compose.plan("buf_1", RULES, TEMPLATE, schematic=CASES / "buf_1.cdl", most=4, cache=None).placement is narrow
+
+
+def test_placements_rank_by_width_then_crossing():
+    n_devices, p_devices, pins = compose.devices(layout.schematic_path("th22n_1"), "th22n_1")
+    found = compose.placements("th22n_1", n_devices, p_devices, pins, RULES)
+    assert [(p.sites, p.width) for p in found] == sorted((p.sites, p.width) for p in found)
+    assert found[0].width == 2 * 135 + 7 * 150 + 2 * 280 + 5 * 270 + 210
+
+
+def test_fixed_order_must_name_each_gate_once_a_pair():
+    n_devices, p_devices, pins = compose.devices(layout.schematic_path("th22_1"), "th22_1")
+    with pytest.raises(compose.ComposeError, match="column order ZN Z B A B does not name each gate"):
+        compose.placements("th22_1", n_devices, p_devices, pins, RULES, ("ZN", "Z", "B", "A", "B"))
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(compose.ComposeError, match="nokit_1: cannot read"):
+        compose.plan("nokit_1", RULES, TEMPLATE, schematic=tmp_path / "nokit_1.cdl", most=4, cache=None)
+
+
+def test_garbled_schematic_fails(tmp_path):
+    path = tmp_path / "buf_1.cdl"
+    path.write_text((CASES / "buf_1.cdl").read_text().replace("W=0.42 L=0.15\nMN2", "W=0.42\nMN2"))
+    with pytest.raises(compose.ComposeError, match="buf_1: "):
+        compose.plan("buf_1", RULES, TEMPLATE, schematic=path, most=4, cache=None)
+
+
+def test_missing_cell_source_fails(tmp_path):
+    with pytest.raises(layout.LayoutError, match="cell nokit_1 has no layout source"):
+        layout.build("nokit_1", cell_dir=tmp_path)
+
+
+def test_garbled_cell_source_fails(tmp_path):
+    folder = tmp_path / "buf_1"
+    folder.mkdir()
+    (folder / "buf_1.cdl").write_text((CASES / "buf_1.cdl").read_text())
+    (folder / "buf_1.py").write_text("from zunal import compose\n\nORDER = (\n")
+    with pytest.raises(SyntaxError):
+        layout.build("buf_1", cell_dir=tmp_path)
+
+
+def test_cache_returns_the_plan_it_stored(tmp_path):
+    first = compose.plan("buf_1", RULES, TEMPLATE, schematic=CASES / "buf_1.cdl", most=4, cache=tmp_path)
+    second = compose.plan("buf_1", RULES, TEMPLATE, schematic=CASES / "buf_1.cdl", most=4, cache=tmp_path)
+    assert first.text() == second.text()
+    stored = tmp_path / "buf_1.json"
+    stored.write_text(stored.read_text().replace('"key": "', '"key": "stale'))
+    third = compose.plan("buf_1", RULES, TEMPLATE, schematic=CASES / "buf_1.cdl", most=4, cache=tmp_path)
+    assert third.text() == first.text()
+
+
+# drawn cells
+
 def test_each_net_is_one_piece_of_its_own(composed):
     cell = composed
     pieces = Pieces(cell)
-    grid = cell.routing["grid"]
+    plan = cell.plan
     found = {}
-    for (kind, i), (net, rect) in grid.contacts.items():
-        found.setdefault(net, set()).add(pieces.piece("locali", (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2))
-    for j, (x, net) in grid.columns.items():
-        found.setdefault(net, set()).add(pieces.piece("poly", x, grid.levels[0]))
-    for rail in ("VGND", "VPWR"):
-        label = next(label for label in cell.labels if label.text == rail)
-        found[rail] = {pieces.piece("metal1", label.rect.x0, label.rect.y0)}
+    for label in cell.labels:
+        layer = "metal1" if label.text in ("VGND", "VPWR") else label.layer
+        if label.text in ("VPB", "VNB"):
+            continue
+        x, y = (label.rect.x0 + label.rect.x1) // 2, (label.rect.y0 + label.rect.y1) // 2
+        found.setdefault(label.text, set()).add(pieces.piece(layer, x, y))
+    for net, keys in plan.nets.items():
+        for key in keys:
+            if key[0] == "li":
+                s, k = key[1:]
+                found.setdefault(net, set()).add(pieces.piece("locali", plan.x[s], plan.levels[k]))
     assert all(len(piece) == 1 for piece in found.values()), found
     assert len(set.union(*found.values())) == len(found)
 
 
-def test_every_pin_has_a_spot_for_an_mcon_clear_of_other_met1(composed):
-    cell = composed
-    grid = cell.routing["grid"]
-    held = {key: net.name for net in cell.routing["nets"] for key in net.resources}
-    for net in cell.routing["nets"]:
-        if not net.pin:
-            continue
-        spots = [key for key in net.resources if key[0] == wiring.LI and len(key) == 3]
-        clear = [key for key in spots if ("via",) + key[1:] in grid.resources
-                 and not any(held.get(other, net.name) != net.name for other in grid.conflicts[("via",) + key[1:]]
-                             if any(layer in (wiring.M1, wiring.MCON) for layer, _ in grid.resources[other].shapes))]
-        assert clear, net.name
+def test_width_is_the_plans_site_count(composed):
+    assert composed.width == composed.plan.sites * um(TEMPLATE["site"]["width"])
 
 
-def test_width_is_the_sources_site_count(cell):
-    assert cell.width == SITES[cell.name] * um(TEMPLATE["site"]["width"])
+def test_gates_sit_at_the_kits_pitch(composed):
+    x = composed.plan.x
+    placement = composed.plan.placement
+    for r in range(1, len(placement.columns)):
+        contact = placement.n_contact[r] or placement.p_contact[r]
+        assert x[2 * r + 1] - x[2 * r - 1] >= (420 if contact else 360)
 
 
-@pytest.mark.parametrize("short", ["n", "p"])
-def test_rows_of_different_length_fail(short):
-    n_row, p_row = TH22.row(TH22.N_NETS), TH22.row(TH22.P_NETS)
-    with pytest.raises(GeometryError, match="each row needs one region more"):
-        th22(n_row=n_row[:-1] if short == "n" else n_row, p_row=p_row[:-1] if short == "p" else p_row)
+def test_no_gap_wider_than_its_contents_need(composed):
+    plan = composed.plan
+    model = compose.Model(plan.cell, RULES, TEMPLATE, plan.placement, plan.sites, plan.pins, plan.loop)
+    model.build()
+    held = {key: resource.owner for key, resource in model.resources.items() if resource.owner is not None}
+    for net, keys in plan.nets.items():
+        held.update((key, net) for key in keys)
+    for net, node in plan.access.items():
+        held[("access", net) + tuple(node)] = net
+    assert compose.compact(model, model.conflicts(), held) == plan.x
 
 
-def test_diffusion_past_the_cell_fails():
-    with pytest.raises(GeometryError, match="th22_1: diffusion ends at .* past 3085"):
-        th22(sites=7)
+def test_wider_strips_are_not_drawn_yet():
+    n_devices, p_devices, pins = compose.devices(CASES / "buf_1.cdl", "buf_1")
+    p_devices = [dataclasses.replace(device, width=0.64) if device.name == "MP1" else device for device in p_devices]
+    (placement,) = compose.placements("buf_1", n_devices, p_devices, pins, RULES)
+    with pytest.raises(GeometryError, match="mixed widths"):
+        compose.Section(RULES, TEMPLATE, placement, True)
 
 
-def test_levels_clear_both_ties_and_hold_poly_contacts_between():
-    found, contacts = compose.levels(RULES, 235, 2485, 420, 420)
-    assert found == [660, 1000, 1340, 1680, 2020]
-    assert contacts == (1, 2, 3)
-    cut = RULES["licon.1"]
-    assert found[-1] + wiring.HALF + RULES["li.3"] == 2485 - RULES["licon.5a"] - cut
-    assert found[contacts[0]] - cut // 2 >= 235 + 420 + RULES["licon.14"]
-    assert found[contacts[-1]] + cut // 2 <= 2485 - 420 - RULES["licon.9"] - RULES["psd.5a"]
-
-
-def test_wider_devices_leave_fewer_poly_contact_levels():
-    _, contacts = compose.levels(RULES, 235, 2485, 420, 650)
-    assert contacts == (1, 2)
-
-
-def test_contacts_of_one_region_out_of_line_fail():
-    p_row = TH22.row(TH22.P_NETS)
-    p_row[4] = p_row[4].__class__(p_row[4].net, True, p_row[4].length, "left")
-    with pytest.raises(GeometryError, match="the n and p contacts of region 4 are not in one column"):
-        th22(p_row=p_row)
+def test_poly_contacts_keep_clear_of_both_rows():
+    n_devices, p_devices, pins = compose.devices(CASES / "buf_1.cdl", "buf_1")
+    (placement,) = compose.placements("buf_1", n_devices, p_devices, pins, RULES)
+    for loop in (True, False):
+        section = compose.Section(RULES, TEMPLATE, placement, loop)
+        cut = RULES["licon.1"]
+        low = section.levels[section.pc_levels[0]] - cut // 2
+        high = section.levels[section.pc_levels[-1]] + cut // 2
+        assert low - section.n_top >= RULES["licon.14"]
+        assert low - RULES["licon.15"] - section.n_top >= RULES["npc.4"]
+        assert section.p_bottom - high >= RULES["licon.9"] + RULES["psd.5a"]

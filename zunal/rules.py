@@ -65,7 +65,7 @@ REQUIRED = (
     "nwell.1", "nwell.2a", "difftap.1", "difftap.3", "difftap.8", "difftap.9",
     "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8",
     "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.8", "licon.8a", "licon.9",
-    "licon.11", "licon.14", "licon.15", "npc.1", "npc.2", "npc.4",
+    "licon.11", "licon.11a", "licon.14", "licon.15", "npc.1", "npc.2", "npc.4",
     "nsd.1", "nsd.5a", "psd.1", "psd.5a", "hvtp.1", "hvtp.2",
     "li.1", "li.3", "li.5", "ct.1", "ct.2", "met1.1", "met1.2", "met1.4", "met1.5",
 )

@@ -1,4 +1,4 @@
-from zunal import compose
+from zunal import grid
 from zunal.stack import Diff
 
 # The networks of th22_1 drive ZN, and Z = NOR(ZN, RST) takes the place of its
@@ -18,5 +18,5 @@ def row(nets):
 
 
 def layout(rules, template):
-    return compose.compose("th22n_1", 9, rules, template, GATES, row(N_NETS), row(P_NETS),
-                           {"A": "input", "B": "input", "RST": "input", "Z": "output"})
+    return grid.compose("th22n_1", 9, rules, template, GATES, row(N_NETS), row(P_NETS),
+                        {"A": "input", "B": "input", "RST": "input", "Z": "output"})
