@@ -1157,7 +1157,7 @@ def _rect(plan_x, width, shape):
     return Rect(at(shape.s0, shape.o0), shape.y0, at(shape.s1, shape.o1), shape.y1)
 
 
-def _fill(rects, gap):
+def fill_notches(rects, gap):
     # material that closes notches narrower than the spacing rule within one net
     if not rects:
         return []
@@ -1227,7 +1227,7 @@ def draw(plan, rules, template):
         for layer, rect in owned[net]:
             cell.add(DRAWN[layer], rect)
         for layer, rule in ((LI, "li.3"), (POLY, "poly.2"), (M1, "met1.2")):
-            for rect in _fill([rect for drawn, rect in owned[net] if drawn == layer], rules[rule]):
+            for rect in fill_notches([rect for drawn, rect in owned[net] if drawn == layer], rules[rule]):
                 cell.add(DRAWN[layer], rect)
 
     # nitride poly cut over every poly contact, across the cell as in the kit

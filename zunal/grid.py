@@ -1,7 +1,6 @@
-import klayout.db as kdb
-
 from zunal import frame, stack, wiring
-from zunal.geometry import Cell, GeometryError, Polygon, Rect
+from zunal.compose import fill_notches
+from zunal.geometry import Cell, GeometryError, Rect
 from zunal.stack import Diff, Gate
 
 RAILS = ("VGND", "VPWR")
@@ -33,20 +32,6 @@ def _lengths(rules, n_regions, p_regions):
                 needed.append(rules["poly.2"])
         lengths.append(max(needed))
     return lengths
-
-
-def _fill(rects, gap):
-    # material that closes notches narrower than the spacing rule within one net
-    if not rects:
-        return []
-    region = kdb.Region([kdb.Box(r.x0, r.y0, r.x1, r.y1) for r in rects]).merged()
-    half = gap // 2
-    closed = region.sized(half).sized(-half)
-    extra = []
-    for polygon in (closed - region).merged().each():
-        points = [(point.x, point.y) for point in polygon.each_point_hull()]
-        extra += Polygon(points).rects()
-    return extra
 
 
 # the frame of a cell and the region lengths of its two rows
@@ -190,7 +175,7 @@ def compose(name, sites, rules, template, gates, n_row, p_row, pins, n_width=420
                      for j, r in enumerate(columns) if gates[j] == net.name]
         for layer, rects, rule in (("locali", li, "li.3"), ("metal1", drawn.get("metal1", []), "met1.2"),
                                    ("poly", drawn.get("poly", []) + cell_poly, "poly.2")):
-            for rect in _fill(rects, rules[rule]):
+            for rect in fill_notches(rects, rules[rule]):
                 cell.add(layer, rect)
 
     # ports on li at the most open node of each pin net

@@ -1,6 +1,6 @@
 # Cell layout
 
-Every cell is drawn by its source cells/CELL/CELL.py, which names the gate columns and the source and drain regions of the n and p rows and hands them to a composer. The layout is written twice from the same Cell, as GDS by zunal/gds.py and as Magic text by zunal/mag.py, and `make xor` checks that Magic's GDS of the .mag equals the gdstk GDS.
+Every cell is drawn by its source cells/CELL/CELL.py, which hands the cell to a composer. The layout is written twice from the same Cell, as GDS by zunal/gds.py and as Magic text by zunal/mag.py, and `make xor` checks that Magic's GDS of the .mag equals the gdstk GDS.
 
 ## Frame
 
@@ -8,11 +8,55 @@ The frame comes from templates/sky130_fd_sc_hd.toml, which zunal/template.py mea
 
 ## Rows
 
-The n row grows up from 0.235 um and the p row down from 2.485 um, so that the poly end caps stay half a poly spacing inside the cell edges, as in the kit. Each row is one strip drawn by zunal/stack.py with the gate columns in one order, so each poly column is the gate of one nfet and one pfet. Both nfet and pfet are 0.42 um wide, the least width that the kit's model files bin at L = 0.15 um.
+The n row grows up from 0.235 um, so that the poly end caps stay half a poly spacing inside the cell edge, as in the kit. Each row is one strip with the gate columns in one order, so each poly column is the gate of one nfet and one pfet. Both nfet and pfet of th22_1 and th22n_1 are 0.42 um wide, the least width that the kit's model files bin at L = 0.15 um.
+
+## Composer
+
+zunal/compose.py draws th22_1 from its CDL. The cell source names the column order and the widest cell to try, and the composer finds every device pairing and orientation that fits that order without a diffusion break. It works in four steps, and `python -m zunal.compose CELL --plan` prints the result of the first three.
+
+### Placement
+
+Each column pairs an nfet and a pfet on one gate net. The regions between the columns are as short as the rules allow at the kit's pitch, with contacts licon.11a from each gate.
+
+| region | least length (um) |
+|---|---|
+| end of a strip, contacted | 0.28 |
+| between two gates, contacted | 0.27 |
+| between two gates, open | 0.21 |
+
+A region is open when its net joins only the two devices beside it in that row. Placements are ranked by sites, then by exact width, then by the largest count of pin nets that cross any point between the rows. The lower bound of a cell is the site count of its best placement.
+
+The p strip is drawn in one of two positions. High, its top is 0.235 um below the cell's upper edge, which leaves the most room between the rows. Low, its top is at 2.125 um as in sky130_fd_sc_hd__maj3_1, and a poly bar at 2.465 to 2.615 um can join the columns of one net above it, with an li track under the VPWR rail. The plan tries the high strip first.
+
+### Routing plan
+
+The plan is an exact model in OR-Tools CP-SAT. The x positions it works on are the contacts of the regions and the centres of the columns, which it calls slots, and the y positions are li levels between the contact rows. Every resource holds the shapes it would draw.
+
+| resource | shapes |
+|---|---|
+| li node, li wire along a level or between two levels | li, 0.17 um wide |
+| pad of a signal contact | li across the cut or along it, one of the two |
+| poly contact on a column | cut, poly pad and li pad, the cut on the column or 0.06 um to either side |
+| poly bridge between two columns of one net | poly bar with the cut in the gap |
+| poly riser and loop bar above the low p strip | poly |
+| met1 node, met1 wire, mcon | met1 and the mcon's cut and pad |
+| pin access point | the pad of a block's mcon on an li node of the pin |
+
+Rails, rail ties, diffusion contacts and the gate columns are fixed shapes of their nets. Two shapes clash when they come nearer than their layer's spacing, measured as euclidean distance, which is how both DRC decks of `signoff run` measure it. Contact cuts keep their spacing whatever their nets, and an mcon may not overlap a poly or diffusion contact. A clash between shapes at fixed distance forbids two nets from holding both. A clash that depends on the x positions widens the gaps between its slots instead. Each gap takes its least width plus one stretch from a short list, the amounts by which single clashes across that gap need it wider, and the sum of the stretches must fit the cell.
+
+Each net joins its terminals, its contacts and gate columns, by a flow from its first terminal, and every pin reaches one access point. met1 carries internal nets only, and no met1 of another net comes within its spacing of a pin's access point. Widths are tried from the placement's lower bound up to the source's limit, and at each width every placement in rank order, with the high strip and then the low one. The first plan found is taken. At that width the model proves the least count of mcons, then reduces the count of wiring resources at the stretches of that plan for a second deterministic budget. A width is refused only when the solver proves it infeasible, and a solve that stops at its deterministic limit without a proof is an error that names the cell and the widths tried.
+
+The least count of nets on met1 is found by trying no net on met1, then each internal net alone in order of its span, then each pair, and the first that routes is proven least, since every smaller count was proven infeasible. The solver runs with one worker, a fixed seed and deterministic limits, and OR-Tools is pinned in pyproject.toml, so the plan of a cell repeats. tests/test_compose.py compares the plan of each cell with a fixture in tests/cases/.
+
+A plan is kept under a digest of the composer's source, the CDL, the rules, the template, the order, the widest cell and the limits, in build/plans for one build and in cells/CELL/CELL.plan.json for the repository, which `make plans` writes from the last build. A layout whose inputs match a stored digest is drawn from that plan without solving, and any change to these inputs makes the composer solve again. A test checks that each committed plan is that of the current inputs.
+
+### Compaction and writing
+
+Compaction takes each slot as far left as the plan's own shapes allow, from the least gaps and the clashes between the shapes that the plan holds, so every gap is as wide as its contents need. The shapes of every net are written, notches narrower than a layer's spacing inside one net are filled, and an npc band across the cell covers the poly contacts. Each pin is labelled at its access point and ZN at its n-row contact. The writers of zunal/gds.py and zunal/mag.py then write the cell.
 
 ## Grid composer
 
-zunal/compose.py draws the rows at the contacted gate pitch of 0.43 um. Rail contacts sit at the rail edge of their strip under li that reaches sideways to the rail, and every other diffusion contact sits at the channel edge under li that reaches 0.08 um above and below the cut. Regions are as short as the contact and gate rules allow, and a cell source lengthens a region or moves its contact where its wiring needs the room.
+th22n_1 is still drawn by the grid composer of zunal/grid.py, which draws the rows at the contacted gate pitch of 0.43 um. Rail contacts sit at the rail edge of their strip under li that reaches sideways to the rail, and every other diffusion contact sits at the channel edge under li that reaches 0.08 um above and below the cut. Regions are as short as the contact and gate rules allow, and a cell source lengthens a region or moves its contact where its wiring needs the room.
 
 zunal/wiring.py then routes every net on a grid. Its x positions are the contacts, the gate columns and the middle of any gap wide enough for one more li track, and its five li levels run 0.34 um apart between the ground and power ties.
 
@@ -30,7 +74,7 @@ The poly contacts of adjacent columns must be two levels apart unless the region
 
 ## Channel composer
 
-th23_1 and th34w2_1 are drawn by the composer of zunal/channel.py, which the grid composer replaces. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions after the contacts of chosen regions.
+th23_1 and th34w2_1 are still drawn by the channel composer of zunal/channel.py. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions after the contacts of chosen regions.
 
 Both composers draw one width across a row. A gate narrower than the diffusion regions beside it would leave its field poly against the diffusion edge (poly.4) and a notch under difftap.3, so the pfets that are widened for the delay limit, as doc/sizing.md describes, take the whole p row with them. The poly contacts sit in the channel below the p strip, so from 0.49 um the channel loses its top poly contact level, and from 0.59 um the rail contact beside a widened pfet takes a second cut, which pushes the li levels down onto the n row. The widest p row that the channel composer draws in either cell is 0.585 um.
 
@@ -42,18 +86,20 @@ th34w2_1 is drawn in the form whose pull-up A'Z'(B' + C' + D') + B'C'D'(A' + Z')
 
 ## Cells
 
-The widths, device counts and the met1 inside the rails of th22_1 are read from the layout built at commit fe18781, those of th22n_1 from the layout built at commit ba140e3, those of th23_1 and th34w2_1 from the layouts built at commit cd3cf26, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
+The widths, device counts and the met1 inside the rails of th22_1 are read from the layout built at commit fc6dc66, those of th22n_1 from the layout built at commit ba140e3, those of th23_1 and th34w2_1 from the layouts built at commit cd3cf26, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
 
 | cell | composer | sites | devices | wiring (fF) | wiring without rails and bodies (fF) | met1 between the rails (um2) | mcons between the rails |
 |---|---|---|---|---|---|---|---|
-| th22_1 | grid | 8 | 12 | 5.07 | 3.27 | 0.28 | 2 |
+| th22_1 | one | 8 | 12 | 5.18 | 3.41 | 0 | 0 |
 | th23_1 | channel | 14 | 18 | 9.83 | 6.99 | 2.56 | 14 |
 | th22n_1 | grid | 9 | 14 | 5.64 | 3.64 | 0.29 | 2 |
 | th34w2_1 | channel | 19 | 22 | 13.18 | 9.46 | 3.40 | 16 |
 | sky130_fd_sc_hd__maj3_1 | kit | 8 | 14 | 5.07 | 3.31 | 0 | 0 |
 | sky130_fd_sc_hd__and3b_1 | kit | 7 | 10 | 4.38 | 2.73 | 0 | 0 |
 
-th22_1 keeps a short met1 jumper on ZN between the Z and B columns. Before this composer it was 8 sites wide with 5.49 fF of wiring and 1.07 um2 of met1 under 7 mcons, and OpenROAD's detailed router could not reach its pins.
+th22_1 is drawn by the one composer in the order ZN Z B A B Z with the p strip high, and no net takes met1. Its plan is infeasible at 7 sites with the p strip high and low. On the grid composer it was 8 sites wide with 5.07 fF of wiring and a met1 jumper on ZN under 2 mcons, and before that with 5.49 fF and 1.07 um2 of met1 under 7 mcons, which OpenROAD's detailed router could not reach.
+
+The one composer did not draw th22n_1. In the order RST ZN Z B A B Z it proved 8 sites infeasible with the p strip high in 137 s and low in 78 s, and at 9 sites it found a plan with three nets on met1 in 203 s, unpinned on the eight-core machine beside other solves. Its proof of the least count of nets on met1 then ran for more than 25 minutes without an end, so th22n_1 is still drawn by the grid composer and stands in signoff/pending as miss:th22n_1_composer.
 
 th22n_1 keeps the networks of th22_1 and drives Z with a NOR of ZN and RST, whose two pfets are in series between VPWR and Z. Z therefore ends the p row, the NOR takes the left end of both rows, and the column order is RST ZN Z B A B Z. The Z contacts of the two rows lie on either side of the RST column, so the Z region after RST is lengthened to leave a free track beside the RST poly contact. A met1 jumper joins the ZN contacts of the two rows where Z and B cross on li.
 

@@ -2,11 +2,11 @@
 
 The devices of each cell are sized for the least energy per DATA/NULL cycle among the sizings that meet the delay limit, which bounds the slowest delay from an input to Z at 1.0 ns at ss_100C_1v60 with 5 fF on Z and 100 ps input ramps (doc/delay.md). The slow arcs of th23_1 and th34w2_1 are resets, in which ZN rises through a stack of hvt pfets gated by the inputs, four in series in both cells. The candidates therefore widen the input-gated pfets and the inverter's nfet, which pulls Z down once ZN has risen.
 
-Both composers draw one width across a row, and the channel composer draws no p row wider than 0.585 um (doc/layout.md). th22_1 and th22n_1 meet the limit with every device at 0.42 um and keep that size. The sizing that the study chooses for th23_1 and th34w2_1 widens only the input-gated pfets, which needs a p strip of mixed widths, so neither cell can be drawn at it yet. Both are drawn with every pfet at 0.585 um, the fastest sizing that the composer draws, and they miss the limit by 3% and 6.5%. Each stands in signoff/pending under zunal:spec:delay_CELL until the composer of work order 2b draws its chosen sizing.
+Every composer draws one width across a row, and the channel composer draws no p row wider than 0.585 um (doc/layout.md). th22_1 and th22n_1 meet the limit with every device at 0.42 um and keep that size. The sizing that the study chooses for th23_1 and th34w2_1 widens only the input-gated pfets, which needs a p strip of mixed widths, so neither cell can be drawn at it yet. Both are drawn with every pfet at 0.585 um, the fastest sizing that the composer draws, and they miss the limit by 3% and 6.5%. Each stands in signoff/pending under zunal:spec:delay_CELL until the composer of work order 2b draws its chosen sizing.
 
 | cell | drawn | slowest delay at ss (ns) | energy (fJ) | chosen | its slowest delay at ss (ns) | its energy (fJ) |
 |---|---|---|---|---|---|---|
-| th22_1 | every device 0.42 um | 0.491 | 18.86 | the same | | |
+| th22_1 | every device 0.42 um | 0.497 | 18.91 | the same | | |
 | th22n_1 | every device 0.42 um | 0.806 | 19.31 | the same | | |
 | th23_1 | every pfet 0.585 um | 1.030 | 49.81 | input-gated pfets 0.64 um | 0.956 | 50.61 |
 | th34w2_1 | every pfet 0.585 um | 1.065 | 55.60 | input-gated pfets 0.64 um | 0.990 | 56.56 |
@@ -41,27 +41,27 @@ The combined model library bins both devices at L 0.15 um only from W 0.42 um, w
 
 The figures are from `.venv/bin/python -m benches.sizing --workers 3` at commit 67b6c5e, whose 272 ngspice runs took 24 minutes on three cores. Energies are at tt_025C_1v80, and the hold column is the largest movement of Z at ss_100C_1v60. A verdict of misses means a slowest delay over 1.0 ns at ss_100C_1v60, and every candidate switched and held in every cell.
 
-th22_1, drawn with every device at 0.42 um
+th22_1, drawn with every device at 0.42 um by the one composer, from the same study on th22_1 alone at commit fc6dc66, whose 68 ngspice runs took 263 s on three workers
 
 | candidate | energy (fJ) | from VPWR (fJ) | from inputs (fJ) | rise tt (ns) | fall tt (ns) | rise ss (ns) | fall ss (ns) | hold ss (mV) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| p0.42_n0.42 | 18.86 | 12.13 | 6.73 | 0.270 | 0.288 | 0.446 | 0.491 | 0.50 | meets |
-| p0.42_n0.65 | 19.34 | 12.61 | 6.73 | 0.281 | 0.271 | 0.465 | 0.451 | 0.51 | meets |
-| p0.46_n0.42 | 19.12 | 12.17 | 6.95 | 0.271 | 0.275 | 0.447 | 0.455 | 0.49 | meets |
-| p0.46_n0.65 | 19.60 | 12.66 | 6.94 | 0.282 | 0.257 | 0.466 | 0.414 | 0.51 | meets |
-| p0.55_n0.42 | 19.69 | 12.28 | 7.41 | 0.273 | 0.254 | 0.451 | 0.408 | 0.49 | meets |
-| p0.55_n0.65 | 20.17 | 12.76 | 7.41 | 0.283 | 0.236 | 0.470 | 0.367 | 0.51 | meets |
-| p0.64_n0.42 | 20.23 | 12.38 | 7.86 | 0.274 | 0.235 | 0.454 | 0.372 | 0.49 | meets |
-| p0.64_n0.65 | 20.71 | 12.86 | 7.86 | 0.285 | 0.217 | 0.473 | 0.331 | 0.50 | meets |
-| p0.74_n0.42 | 20.83 | 12.48 | 8.35 | 0.276 | 0.221 | 0.458 | 0.346 | 0.48 | meets |
-| p0.74_n0.65 | 21.31 | 12.96 | 8.35 | 0.287 | 0.203 | 0.476 | 0.305 | 0.50 | meets |
-| p0.84_n0.42 | 21.43 | 12.59 | 8.84 | 0.278 | 0.211 | 0.461 | 0.327 | 0.48 | meets |
-| p0.84_n0.65 | 21.91 | 13.07 | 8.84 | 0.288 | 0.192 | 0.479 | 0.287 | 0.50 | meets |
-| row_p0.42 | 18.86 | 12.13 | 6.73 | 0.270 | 0.288 | 0.446 | 0.491 | 0.50 | meets |
-| row_p0.46 | 19.27 | 12.32 | 6.94 | 0.258 | 0.277 | 0.414 | 0.460 | 0.48 | meets |
-| row_p0.485 | 19.52 | 12.44 | 7.07 | 0.251 | 0.272 | 0.399 | 0.446 | 0.47 | meets |
-| row_p0.55 | 20.17 | 12.76 | 7.41 | 0.238 | 0.262 | 0.377 | 0.422 | 0.45 | meets |
-| row_p0.585 | 20.50 | 12.92 | 7.58 | 0.231 | 0.256 | 0.364 | 0.409 | 0.45 | meets |
+| p0.42_n0.42 | 18.91 | 12.24 | 6.66 | 0.271 | 0.290 | 0.448 | 0.497 | 0.49 | meets |
+| p0.42_n0.65 | 19.39 | 12.73 | 6.66 | 0.282 | 0.273 | 0.467 | 0.456 | 0.49 | meets |
+| p0.46_n0.42 | 19.17 | 12.29 | 6.87 | 0.272 | 0.277 | 0.450 | 0.460 | 0.48 | meets |
+| p0.46_n0.65 | 19.65 | 12.78 | 6.87 | 0.283 | 0.260 | 0.469 | 0.419 | 0.49 | meets |
+| p0.55_n0.42 | 19.74 | 12.40 | 7.34 | 0.274 | 0.256 | 0.453 | 0.413 | 0.47 | meets |
+| p0.55_n0.65 | 20.23 | 12.89 | 7.34 | 0.285 | 0.238 | 0.472 | 0.371 | 0.49 | meets |
+| p0.64_n0.42 | 20.29 | 12.50 | 7.79 | 0.276 | 0.238 | 0.457 | 0.376 | 0.46 | meets |
+| p0.64_n0.65 | 20.77 | 12.99 | 7.79 | 0.286 | 0.219 | 0.476 | 0.335 | 0.49 | meets |
+| p0.74_n0.42 | 20.89 | 12.61 | 8.28 | 0.278 | 0.223 | 0.460 | 0.349 | 0.46 | meets |
+| p0.74_n0.65 | 21.37 | 13.10 | 8.28 | 0.288 | 0.205 | 0.479 | 0.308 | 0.48 | meets |
+| p0.84_n0.42 | 21.48 | 12.72 | 8.76 | 0.279 | 0.213 | 0.464 | 0.331 | 0.46 | meets |
+| p0.84_n0.65 | 21.97 | 13.21 | 8.76 | 0.290 | 0.194 | 0.483 | 0.290 | 0.48 | meets |
+| row_p0.42 | 18.91 | 12.24 | 6.66 | 0.271 | 0.290 | 0.448 | 0.497 | 0.49 | meets |
+| row_p0.46 | 19.31 | 12.44 | 6.87 | 0.259 | 0.280 | 0.416 | 0.465 | 0.47 | meets |
+| row_p0.485 | 19.57 | 12.56 | 7.00 | 0.253 | 0.275 | 0.402 | 0.451 | 0.45 | meets |
+| row_p0.55 | 20.22 | 12.88 | 7.34 | 0.240 | 0.264 | 0.380 | 0.427 | 0.44 | meets |
+| row_p0.585 | 20.55 | 13.04 | 7.51 | 0.233 | 0.258 | 0.367 | 0.413 | 0.43 | meets |
 
 th22n_1, drawn with every device at 0.42 um
 
