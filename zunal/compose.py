@@ -815,7 +815,7 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
         demand[terminals[0]] = demand.get(terminals[0], 0) - supply
         for variable, node in access.get(net, []):
             demand[node] = demand.get(node, 0) + variable
-        for node in set(balance) | set(demand):
+        for node in sorted(set(balance) | set(demand), key=str):
             m.Add(sum(balance.get(node, [])) == demand.get(node, 0))
 
     # stray shapes: a wire that carries no flow, or a node that no wire of its
