@@ -116,4 +116,4 @@ The architecture was reviewed before it was built and twice more as it grew. The
      - One worker, a fixed seed and a deterministic limit repeat a plan only under one OR-Tools release, and another release can move the LEF's pins.
      - medium
      - OR-Tools is pinned, a tie-break on x positions makes the optimum unique, only a proven optimum is accepted, and a test compares every cell's plan with a committed fixture.
-     - OR-Tools 9.15.6755 is pinned in pyproject.toml, the least count of mcons must be proven, a solve stopped at its limit fails, and compaction fixes the x positions. The wiring is reduced afterwards within a fixed deterministic budget without a proof, so the plan is one of possibly several equal ones, chosen repeatably by one worker and a fixed seed. tests/test_compose.py compares the plans of th22_1 and th22n_1 with tests/cases/th22_1.plan and tests/cases/th22n_1.plan.
+     - OR-Tools 9.15.6755 is pinned in pyproject.toml, the model is built in a fixed order, the least count of nets on met1 must be proven, a solve stopped at its limit fails, and compaction fixes the x positions. The wiring is reduced afterwards within a fixed deterministic budget without a proof, so the plan is one of possibly several equal ones, chosen repeatably by one worker and a fixed seed. Two solves of th22_1 in separate processes gave the same plan. tests/test_compose.py compares the plans of th22_1 and th22n_1 with tests/cases/th22_1.plan and tests/cases/th22n_1.plan.

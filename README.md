@@ -47,6 +47,7 @@ Every stage that draws or writes a view of a cell (gds, mag, lef, verilog and li
 | Liberty fragment | build/char/CELL/CORNER/CELL.lib | none |
 | Liberty | build/lib/zunal__CORNER.lib | lib/zunal__CORNER.lib |
 | template table | templates/sky130_fd_sc_hd.toml | the same file |
+| composer's plan | build/plans/CELL.json | cells/CELL/CELL.plan.json |
 
 The corners are tt_025C_1v80 and ss_100C_1v60.
 
@@ -80,6 +81,7 @@ Every target that works on cells takes CELLS, for example `make layout CELLS=th2
 |---|---|
 | library | layout, lef, extract, verilog and liberty; the default |
 | template | regenerates templates/sky130_fd_sc_hd.toml from the kit |
+| plans | copies the plan of each cell of CELLS that zunal/compose.py draws from build/plans beside its CDL |
 | layout | writes build/gds and build/mag |
 | lef | writes build/lef |
 | extract | writes build/extracted/CELL.spice with `signoff extract` |

@@ -86,11 +86,11 @@ th34w2_1 is drawn in the form whose pull-up A'Z'(B' + C' + D') + B'C'D'(A' + Z')
 
 ## Cells
 
-The widths, device counts and the met1 inside the rails of th22_1 are read from the layout built at commit fc6dc66, those of th22n_1 from the layout built at commit ba140e3, those of th23_1 and th34w2_1 from the layouts built at commit cd3cf26, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
+The widths, device counts and the met1 inside the rails of th22_1 are read from the layout built at commit 99e9d5e, those of th22n_1 from the layout built at commit ba140e3, those of th23_1 and th34w2_1 from the layouts built at commit cd3cf26, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
 
 | cell | composer | sites | devices | wiring (fF) | wiring without rails and bodies (fF) | met1 between the rails (um2) | mcons between the rails |
 |---|---|---|---|---|---|---|---|
-| th22_1 | one | 8 | 12 | 5.18 | 3.41 | 0 | 0 |
+| th22_1 | one | 8 | 12 | 5.17 | 3.40 | 0 | 0 |
 | th23_1 | channel | 14 | 18 | 9.83 | 6.99 | 2.56 | 14 |
 | th22n_1 | grid | 9 | 14 | 5.64 | 3.64 | 0.29 | 2 |
 | th34w2_1 | channel | 19 | 22 | 13.18 | 9.46 | 3.40 | 16 |

@@ -6,7 +6,7 @@ Every composer draws one width across a row, and the channel composer draws no p
 
 | cell | drawn | slowest delay at ss (ns) | energy (fJ) | chosen | its slowest delay at ss (ns) | its energy (fJ) |
 |---|---|---|---|---|---|---|
-| th22_1 | every device 0.42 um | 0.497 | 18.91 | the same | | |
+| th22_1 | every device 0.42 um | 0.498 | 18.94 | the same | | |
 | th22n_1 | every device 0.42 um | 0.806 | 19.31 | the same | | |
 | th23_1 | every pfet 0.585 um | 1.030 | 49.81 | input-gated pfets 0.64 um | 0.956 | 50.61 |
 | th34w2_1 | every pfet 0.585 um | 1.065 | 55.60 | input-gated pfets 0.64 um | 0.990 | 56.56 |
@@ -41,27 +41,27 @@ The combined model library bins both devices at L 0.15 um only from W 0.42 um, w
 
 The figures are from `.venv/bin/python -m benches.sizing --workers 3` at commit 67b6c5e, whose 272 ngspice runs took 24 minutes on three cores. Energies are at tt_025C_1v80, and the hold column is the largest movement of Z at ss_100C_1v60. A verdict of misses means a slowest delay over 1.0 ns at ss_100C_1v60, and every candidate switched and held in every cell.
 
-th22_1, drawn with every device at 0.42 um by the one composer, from the same study on th22_1 alone at commit fc6dc66, whose 68 ngspice runs took 263 s on three workers
+th22_1, drawn with every device at 0.42 um by the one composer, from the same study on th22_1 alone at commit 99e9d5e, whose 68 ngspice runs took 321 s on three workers
 
 | candidate | energy (fJ) | from VPWR (fJ) | from inputs (fJ) | rise tt (ns) | fall tt (ns) | rise ss (ns) | fall ss (ns) | hold ss (mV) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| p0.42_n0.42 | 18.91 | 12.24 | 6.66 | 0.271 | 0.290 | 0.448 | 0.497 | 0.49 | meets |
-| p0.42_n0.65 | 19.39 | 12.73 | 6.66 | 0.282 | 0.273 | 0.467 | 0.456 | 0.49 | meets |
-| p0.46_n0.42 | 19.17 | 12.29 | 6.87 | 0.272 | 0.277 | 0.450 | 0.460 | 0.48 | meets |
-| p0.46_n0.65 | 19.65 | 12.78 | 6.87 | 0.283 | 0.260 | 0.469 | 0.419 | 0.49 | meets |
-| p0.55_n0.42 | 19.74 | 12.40 | 7.34 | 0.274 | 0.256 | 0.453 | 0.413 | 0.47 | meets |
-| p0.55_n0.65 | 20.23 | 12.89 | 7.34 | 0.285 | 0.238 | 0.472 | 0.371 | 0.49 | meets |
-| p0.64_n0.42 | 20.29 | 12.50 | 7.79 | 0.276 | 0.238 | 0.457 | 0.376 | 0.46 | meets |
-| p0.64_n0.65 | 20.77 | 12.99 | 7.79 | 0.286 | 0.219 | 0.476 | 0.335 | 0.49 | meets |
-| p0.74_n0.42 | 20.89 | 12.61 | 8.28 | 0.278 | 0.223 | 0.460 | 0.349 | 0.46 | meets |
-| p0.74_n0.65 | 21.37 | 13.10 | 8.28 | 0.288 | 0.205 | 0.479 | 0.308 | 0.48 | meets |
-| p0.84_n0.42 | 21.48 | 12.72 | 8.76 | 0.279 | 0.213 | 0.464 | 0.331 | 0.46 | meets |
-| p0.84_n0.65 | 21.97 | 13.21 | 8.76 | 0.290 | 0.194 | 0.483 | 0.290 | 0.48 | meets |
-| row_p0.42 | 18.91 | 12.24 | 6.66 | 0.271 | 0.290 | 0.448 | 0.497 | 0.49 | meets |
-| row_p0.46 | 19.31 | 12.44 | 6.87 | 0.259 | 0.280 | 0.416 | 0.465 | 0.47 | meets |
-| row_p0.485 | 19.57 | 12.56 | 7.00 | 0.253 | 0.275 | 0.402 | 0.451 | 0.45 | meets |
-| row_p0.55 | 20.22 | 12.88 | 7.34 | 0.240 | 0.264 | 0.380 | 0.427 | 0.44 | meets |
-| row_p0.585 | 20.55 | 13.04 | 7.51 | 0.233 | 0.258 | 0.367 | 0.413 | 0.43 | meets |
+| p0.42_n0.42 | 18.94 | 12.27 | 6.66 | 0.272 | 0.291 | 0.450 | 0.498 | 0.51 | meets |
+| p0.42_n0.65 | 19.42 | 12.76 | 6.66 | 0.283 | 0.274 | 0.469 | 0.456 | 0.50 | meets |
+| p0.46_n0.42 | 19.20 | 12.32 | 6.87 | 0.273 | 0.278 | 0.451 | 0.461 | 0.49 | meets |
+| p0.46_n0.65 | 19.68 | 12.81 | 6.87 | 0.284 | 0.260 | 0.470 | 0.419 | 0.50 | meets |
+| p0.55_n0.42 | 19.77 | 12.43 | 7.34 | 0.275 | 0.257 | 0.455 | 0.413 | 0.48 | meets |
+| p0.55_n0.65 | 20.26 | 12.92 | 7.34 | 0.285 | 0.238 | 0.474 | 0.371 | 0.50 | meets |
+| p0.64_n0.42 | 20.32 | 12.53 | 7.79 | 0.277 | 0.238 | 0.458 | 0.377 | 0.48 | meets |
+| p0.64_n0.65 | 20.80 | 13.02 | 7.79 | 0.287 | 0.219 | 0.477 | 0.335 | 0.50 | meets |
+| p0.74_n0.42 | 20.92 | 12.64 | 8.28 | 0.278 | 0.224 | 0.462 | 0.350 | 0.47 | meets |
+| p0.74_n0.65 | 21.40 | 13.13 | 8.28 | 0.289 | 0.205 | 0.480 | 0.309 | 0.49 | meets |
+| p0.84_n0.42 | 21.52 | 12.75 | 8.76 | 0.280 | 0.213 | 0.465 | 0.331 | 0.47 | meets |
+| p0.84_n0.65 | 22.00 | 13.24 | 8.76 | 0.291 | 0.194 | 0.484 | 0.290 | 0.49 | meets |
+| row_p0.42 | 18.94 | 12.27 | 6.66 | 0.272 | 0.291 | 0.450 | 0.498 | 0.51 | meets |
+| row_p0.46 | 19.35 | 12.47 | 6.87 | 0.260 | 0.280 | 0.417 | 0.466 | 0.48 | meets |
+| row_p0.485 | 19.60 | 12.59 | 7.00 | 0.253 | 0.275 | 0.403 | 0.451 | 0.46 | meets |
+| row_p0.55 | 20.25 | 12.91 | 7.34 | 0.240 | 0.265 | 0.381 | 0.427 | 0.45 | meets |
+| row_p0.585 | 20.58 | 13.07 | 7.51 | 0.233 | 0.258 | 0.368 | 0.413 | 0.44 | meets |
 
 th22n_1, drawn with every device at 0.42 um
 
