@@ -364,7 +364,6 @@ class Model:
         self.pins = pins
         self.loop = loop
         self.section = Section(rules, template, placement, loop)
-        self.pitch = Pitch(rules)
         columns = placement.columns
         self.slots = []
         for r in range(len(columns) + 1):
@@ -378,17 +377,15 @@ class Model:
         self.terminals = {}
 
         # least distances between neighbouring slots, and from the cell edge to the end contacts
-        poly_half = rules["poly.1a"] // 2
-        cut = rules["licon.1"]
+        pitch = Pitch(rules)
         self.gaps = []
         for r in range(len(columns) + 1):
-            contact = placement.n_contact[r] or placement.p_contact[r]
-            least = poly_half + rules["licon.11a"] + cut // 2 if contact else poly_half + rules["poly.2"] // 2
+            least = pitch.poly // 2 + pitch.region(False, placement.n_contact[r] or placement.p_contact[r]) // 2
             if r > 0:
                 self.gaps.append(least)
             if r < len(columns):
                 self.gaps.append(least)
-        self.edge_gap = rules["difftap.3"] // 2 + rules["licon.5c"] + cut // 2
+        self.edge_gap = pitch.margin + pitch.region(True, True) - pitch.to_gate - pitch.cut // 2
         self.least = [0]
         for gap in self.gaps:
             self.least.append(self.least[-1] + gap)
@@ -488,10 +485,11 @@ class Model:
 
         # li and met1 nodes and wires
         slot_count = len(self.slots)
-        spans = {}
+        self.spans = {}
         for net, nodes in self.terminals.items():
             slots = [self.column_slot(node[1]) if node[0] == "col" else node[1] for node in nodes]
-            spans[net] = (min(slots) - SPAN, max(slots) + SPAN)
+            self.spans[net] = (min(slots), max(slots))
+        spans = {net: (low - SPAN, high + SPAN) for net, (low, high) in self.spans.items()}
 
         def near(nets, first, last=None):
             last = first if last is None else last
@@ -867,8 +865,7 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
     solver.parameters.max_deterministic_time = limit
     values = {}
     jumpers = dict(zip(sorted(mcons), jumped))
-    spans = {net: _span(model, net) for net in jumpers}
-    ranked_nets = sorted(jumpers, key=lambda net: (-spans[net], net))
+    ranked_nets = sorted(jumpers, key=lambda net: (model.spans[net][0] - model.spans[net][1], net))
     m.AddDecisionStrategy([jumpers[net] for net in ranked_nets], cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
     status = solver.Solve(m)
     if status == cp_model.INFEASIBLE:
@@ -893,7 +890,6 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
     if not found:
         return None
     m.ClearAssumptions()
-    values["met1"] = count
     for net in ranked_nets:
         if net not in chosen_nets:
             m.Add(jumpers[net] == 0)
@@ -908,7 +904,6 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
         status = solver.Solve(m)
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             chosen_values = {variable: solver.Value(variable) for variable in chosen_values}
-            values["wiring"] = int(round(solver.ObjectiveValue()))
 
     nets = {}
     for key, nets_of in use.items():
@@ -927,17 +922,12 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
                 chosen[net] = node[1:]
                 held[("access", net) + node[1:]] = net
     x = compact(model, conflicts, held)
-    return Plan(model.cell, model.placement, model.sites, x, model.section.levels, nets, chosen, values.get("met1", -1),
+    return Plan(model.cell, model.placement, model.sites, x, model.section.levels, nets, chosen, count,
                 dict(model.pins), model.loop)
 
 
 class Undecided(RuntimeError):
     pass
-
-
-def _span(model, net):
-    slots = [model.column_slot(node[1]) if node[0] == "col" else node[1] for node in model.terminals[net]]
-    return max(slots) - min(slots)
 
 
 # Each gap between neighbouring slots takes its least width plus one stretch
