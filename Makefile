@@ -37,7 +37,7 @@ endef
 # in the library is removed before the stage writes its own.
 prune = rm -f $(filter-out $(LIBRARY_CELLS:%=$(BUILD)/$(1)/%.$(2)),$(wildcard $(BUILD)/$(1)/*.$(2)));
 
-.PHONY: library venv template plans layout lef extract verilog liberty xor route test signoff check views clean
+.PHONY: library venv template plans layout lef extract verilog liberty xor poly7 route test signoff check views clean
 
 library: layout lef extract verilog liberty
 
@@ -92,6 +92,10 @@ xor: layout
 	  $(PY) -m zunal.xor --gds $(BUILD)/gds --mag $(BUILD)/mag --work $(BUILD)/xor \
 	    --home $(TOOL_HOME) $(CELLS))
 
+# poly.7 on the hvt pfets, which the DRC of signoff run does not check
+poly7: layout
+	$(call timed,poly7,$(PY) -m zunal.poly7 --gds $(BUILD)/gds $(CELLS))
+
 # each cell in a sky130hd row of its own between kit cells, placed and routed by OpenROAD
 route: lef
 	$(call timed,route,$(PY) -m zunal.route --lef-dir $(BUILD)/lef --out $(BUILD)/route $(CELLS))
@@ -105,7 +109,7 @@ signoff:
 
 # signoff judges every cell, so check builds the whole library whatever CELLS says
 check: $(INSTALLED)
-	$(MAKE) --no-print-directory library xor route test CELLS="$(LIBRARY_CELLS)"
+	$(MAKE) --no-print-directory library xor poly7 route test CELLS="$(LIBRARY_CELLS)"
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # The library files are copied only when each holds every library cell, since a

@@ -108,3 +108,18 @@ th22n_1 is 9 sites wide, one site over its density goal. At 8 sites the diffusio
 ## Routing test
 
 `make route` places each library cell twice, once in each row orientation, between sky130_fd_sc_hd__tapvpwrvgnd_1, inv_1 and nand2_1 neighbours on both sides, ties every signal pin to a port, and routes the design with OpenROAD's global and detailed routers on the sky130hd platform's tracks and layers. A cell passes when detailed routing ends with no violation and every signal net routed. CI runs it on the built LEF views, which the rebuilt check of `signoff run` holds equal to the committed ones. tests/test_route.py runs the check on a copy of th23_1's LEF whose obstructions cover pin A, which must fail, on the same copy without them, which must pass, and on sky130_fd_sc_hd__maj3_1 from the command line.
+
+## Diffusion extension check
+
+The DRC of `signoff run` does not check poly.7 on pfet_01v8_hvt, so `make poly7` measures it in the built GDS of every cell with zunal/poly7.py. A gate is poly over diffusion under psdm, and the check takes every gate that overlaps hvtp. From each side of such a gate it measures in x to the edge of the p diffusion, at every y of the gate's width, so a step to a narrower width counts where it lies, even over only part of the gate. A strip end or a step ends the diffusion, and another gate of the same strip does not. The command prints each cell's least extension with its gate and side, and exits with an error when an extension is below poly.7 in the rule table, when a GDS is missing or unreadable, or when a cell holds no hvt gate. A gate whose poly ends inside the diffusion, or a shape that is not rectilinear, also fails, since the check measures vertical gates only.
+
+The figures below are from `make poly7` on the layouts built at commit c9b4bba. Every p strip of these cells has one width, so each least extension lies at a strip end.
+
+| cell | least extension (um) | side | gate x (um) |
+|---|---|---|---|
+| th22_1 | 0.280 | left | 0.415 to 0.565 |
+| th22n_1 | 0.285 | right | 3.535 to 3.685 |
+| th23_1 | 0.320 | left | 0.455 to 0.605 |
+| th34w2_1 | 0.320 | left | 0.455 to 0.605 |
+
+tests/test_poly7.py draws small cells of its own. A step 0.245 um past a wide gate must fail and one at 0.250 um must pass, and a step from 0.64 to 0.585 um 0.10 um past the gate must be reported over the top 0.055 um of the gate. The tests also cover two gates of unequal margins in both orders, two gates 0.21 um apart, poly across a strip end, and missing, garbled and gateless files.
