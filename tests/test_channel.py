@@ -2,6 +2,7 @@ import pytest
 from conftest import Pieces
 
 from zunal import channel, layout
+from zunal import rules as rule_table
 from zunal.channel import LI, M1, Channel, Net, RoutingError, Terminal, route
 
 LAYERS = {channel.LI: "locali", channel.M1: "metal1"}
@@ -162,3 +163,12 @@ def test_every_pin_has_a_node_clear_of_other_met1(name):
         clear = [(i, k) for layer, i, k in net.nodes if layer == channel.LI
                  and all(met1.get((i + di, k + dk), net.name) == net.name for di in (-1, 0, 1) for dk in (-1, 0, 1))]
         assert clear, net.name
+
+
+@pytest.mark.parametrize("short", ["n", "p"])
+def test_rows_of_different_length_fail(short):
+    gates = ["A", "B"]
+    full = ["VGND", "s", "Z"]
+    with pytest.raises(channel.GeometryError, match="each row needs one region more"):
+        channel.start("case", 4, rule_table.load(), layout.load_template(), gates,
+                      full[:-1] if short == "n" else full, full[:-1] if short == "p" else full)

@@ -11,7 +11,7 @@ from zunal.geometry import GeometryError, boolean, um
 RULES = rule_table.load()
 TEMPLATE = layout.load_template()
 CASES = Path(__file__).resolve().parent / "cases" / "compose"
-COMPOSED = ["th22_1"]
+COMPOSED = ["th22_1", "th22n_1"]
 
 
 def case_plan(name, most, **options):
@@ -52,16 +52,16 @@ def test_plan_equals_its_fixture(name):
 def test_committed_plan_is_that_of_the_current_inputs(name):
     source = layout.source(name)
     schematic = layout.schematic_path(name)
-    key = compose._cache_key(name, schematic, RULES, TEMPLATE, source.ORDER, source.MOST_SITES,
-                             compose.DETERMINISTIC_LIMIT)
     n_devices, p_devices, pins = compose.devices(schematic, name)
+    key = compose._cache_key(name, n_devices + p_devices, pins, RULES, TEMPLATE, source.ORDER, source.MOST_SITES,
+                             compose.DETERMINISTIC_LIMIT)
     candidates = compose.ranked(compose.placements(name, n_devices, p_devices, pins, RULES, source.ORDER))
     stored = compose._load(schematic.with_suffix(".plan.json"), key, candidates)
     assert stored is not None
     assert stored.text() == layout.build(name).plan.text()
 
 
-def test_committed_plan_is_used_only_for_its_own_inputs(tmp_path):
+def test_committed_plan_is_kept_across_comments_and_dropped_for_new_devices(tmp_path):
     cdl = tmp_path / "buf_1.cdl"
     cdl.write_text((CASES / "buf_1.cdl").read_text())
     first = compose.plan("buf_1", RULES, TEMPLATE, schematic=cdl, most=4, cache=tmp_path / "build")
@@ -69,7 +69,9 @@ def test_committed_plan_is_used_only_for_its_own_inputs(tmp_path):
     (tmp_path / "buf_1.plan.json").write_text(stored.replace('"sites": 4', '"sites": 5'))
     assert compose.plan("buf_1", RULES, TEMPLATE, schematic=cdl, most=4, cache=tmp_path / "build").sites == 5
     cdl.write_text(cdl.read_text().replace("* two inverters", "* two inverters, changed"))
-    assert compose.plan("buf_1", RULES, TEMPLATE, schematic=cdl, most=4, cache=tmp_path / "build").text() == first.text()
+    assert compose.plan("buf_1", RULES, TEMPLATE, schematic=cdl, most=4, cache=tmp_path / "build").sites == 5
+    cdl.write_text(cdl.read_text().replace("nfet_01v8 W=0.42", "nfet_01v8 W=0.45"))
+    assert compose.plan("buf_1", RULES, TEMPLATE, schematic=cdl, most=4, cache=tmp_path / "build").sites == 4
 
 
 def test_plan_infeasible_at_one_width_is_taken_at_the_next(and2):
@@ -105,6 +107,32 @@ def test_met1_near_an_access_point_is_refused(and2):
     near = [(a, b, bound) for a, b, bound, any_net in model.conflicts()
             if access in (a, b) and ({a[0], b[0]} & {"m1", "m1h", "m1v", "mcon"})]
     assert near and any(bound is None for a, b, bound in near)
+
+
+def study(sites, relax):
+    return compose.study("and2_1", RULES, TEMPLATE, sites, relax, schematic=CASES / "and2_1.cdl")
+
+
+def test_study_names_the_rule_that_fills_a_width():
+    routes = ["and2_1 4 sites order A B ZN p strip high: routes", "and2_1 4 sites order A B ZN p strip low: routes"]
+    assert study(4, None) == [line.replace("routes", "does not route") for line in routes]
+    assert study(4, ("li.3", 0, 100)) == routes
+    assert study(4, ("poly.2", 0, 100)) == [line.replace("routes", "does not route") for line in routes]
+
+
+def test_study_keeps_the_rule_outside_its_window():
+    assert study(4, ("li.3", 4, 100)) == ["and2_1 4 sites order A B ZN p strip high: does not route",
+                                          "and2_1 4 sites order A B ZN p strip low: routes"]
+    assert study(4, ("li.3", 0, 3)) == ["and2_1 4 sites order A B ZN p strip high: does not route",
+                                        "and2_1 4 sites order A B ZN p strip low: does not route"]
+
+
+def test_study_refuses_an_unknown_rule_and_a_garbled_window(capsys):
+    with pytest.raises(compose.ComposeError, match="li.9 is not a rule of the composer"):
+        study(4, ("li.9", 0, 100))
+    assert compose.main(["th22_1", "--relax", "li.3", "--sites", "7", "--slots", "4"]) == 1
+    assert compose.main(["th22_1", "--relax", "li.3", "--slots", "0:4"]) == 1
+    assert "--relax needs --sites N and --slots FIRST:LAST" in capsys.readouterr().err
 
 
 def test_narrower_placement_is_taken_in_either_order(monkeypatch):

@@ -185,9 +185,6 @@ def test_missing_rule_table_fails(tmp_path, capsys):
 # the library's built cells
 
 def test_built_cells_pass(capsys):
-    missing = [name for name in LIBRARY if not (BUILT / f"{name}.gds").is_file()]
-    if missing:
-        pytest.skip(f"build/gds lacks {' '.join(missing)}; run make layout")
     assert run(BUILT, *LIBRARY) == 0
     output = capsys.readouterr().out
     for name in LIBRARY:

@@ -4,9 +4,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from zunal import grid as rows
 from zunal import frame, stack
-from zunal.geometry import GeometryError, Polygon, Rect
+from zunal.geometry import Cell, GeometryError, Polygon, Rect
 from zunal.stack import Diff, Gate
 
 LI, M1, POLY = 0, 1, 2
@@ -14,6 +13,43 @@ LI, M1, POLY = 0, 1, 2
 
 class RoutingError(RuntimeError):
     pass
+
+
+def _regions(row):
+    return [Diff(r) if isinstance(r, str) else r for r in row]
+
+
+def _lengths(rules, n_regions, p_regions):
+    # both rows take the longer of their two regions so that the gate columns line up
+    cut = rules["licon.1"]
+    to_gate = rules["licon.11"]
+    lengths = []
+    last = len(n_regions) - 1
+    for index, (n, p) in enumerate(zip(n_regions, p_regions)):
+        needed = []
+        for region in (n, p):
+            if region.length is not None:
+                needed.append(region.length)
+            elif index in (0, last):
+                needed.append(max(rules["licon.5c"] + cut + to_gate, rules["poly.7"]))
+            elif region.contact:
+                needed.append(2 * to_gate + cut)
+            else:
+                needed.append(rules["poly.2"])
+        lengths.append(max(needed))
+    return lengths
+
+
+# the frame of a cell and the region lengths of its two rows
+def start(name, sites, rules, template, gates, n_row, p_row):
+    if len(n_row) != len(gates) + 1 or len(p_row) != len(gates) + 1:
+        raise GeometryError("each row needs one region more than there are gate columns")
+    cell = Cell(name, sites * 460, 2720)
+    frame.rails(cell, rules, template)
+    frame.implants(cell, template)
+    frame.wells(cell, template)
+    n_regions, p_regions = _regions(n_row), _regions(p_row)
+    return cell, n_regions, p_regions, _lengths(rules, n_regions, p_regions)
 
 
 # A terminal of kind n enters the grid at the lowest level above an n-row
@@ -328,7 +364,7 @@ def _close(rects, gap):
 # region more than there are columns, with the channel between the rows routed.
 def compose(name, sites, rules, template, gates, n_row, p_row, n_width, p_width, pins, pitch=None,
             layers=(LI, M1), extra=0, spares=None):
-    cell, n_regions, p_regions, lengths = rows.start(name, sites, rules, template, gates, n_row, p_row)
+    cell, n_regions, p_regions, lengths = start(name, sites, rules, template, gates, n_row, p_row)
 
     # contacts two positions apart both carry li reaching past the cut sideways
     least = CUT + 2 * rules["li.5"] + rules["li.3"]

@@ -37,6 +37,8 @@ WIRING_LIMIT = 20.0
 # A net's wiring stays within this many slots of its outermost terminals.
 SPAN = 2
 
+RELAXABLE = ("li.3", "poly.2", "met1.2", "licon.2", "ct.2", "stack", "access")
+
 
 class ComposeError(GeometryError):
     pass
@@ -354,7 +356,11 @@ def _across(space, gap_y):
 # the routing model
 
 class Model:
-    def __init__(self, cell, rules, template, placement, sites, pins, loop=True):
+    def __init__(self, cell, rules, template, placement, sites, pins, loop=True, relax=None):
+        if relax is not None and relax[0] not in RELAXABLE:
+            raise ComposeError(f"{cell}: {relax[0]} is not a rule of the composer; "
+                               f"it relaxes {', '.join(RELAXABLE)}")
+        self.relax = relax
         self.cell = cell
         self.rules = rules
         self.template = template
@@ -639,9 +645,9 @@ class Model:
                 for x in first.shapes:
                     for y in second.shapes:
                         rule = self._rule(x.layer, y.layer)
-                        if rule is None:
+                        if rule is None or self._relaxed(rule[2], x, y):
                             continue
-                        space, cuts = rule
+                        space, cuts = rule[:2]
                         gap_y = max(x.y0 - y.y1, y.y0 - x.y1)
                         if gap_y >= space:
                             continue
@@ -666,16 +672,27 @@ class Model:
     def _rule(self, first, second):
         pair = {first, second}
         if first == second and first in (LI, POLY, M1):
-            return self.spacing[first], False
+            name = {LI: "li.3", POLY: "poly.2", M1: "met1.2"}[first]
+            return self.spacing[first], False, name
         if pair == {ACCESS, M1}:
-            return self.rules["met1.2"], False
+            return self.rules["met1.2"], False, "access"
         if pair <= {PC, DIFFC} and (first, second) != (DIFFC, DIFFC):
-            return self.rules["licon.2"], True
+            return self.rules["licon.2"], True, "licon.2"
         if first == second == MCON:
-            return self.rules["ct.2"], True
+            return self.rules["ct.2"], True, "ct.2"
         if MCON in pair and pair & {PC, DIFFC}:
-            return 0, True
+            return 0, True, "stack"
         return None
+
+    # A study of a full point drops one rule between shapes that both lie
+    # within a window of slots, the rails included.
+    def _relaxed(self, name, x, y):
+        if self.relax is None:
+            return False
+        rule, first, last = self.relax
+        within = [(shape.s0 == LEFT or shape.s0 >= first) and (shape.s1 == RIGHT or shape.s1 <= last)
+                  for shape in (x, y)]
+        return name == rule and all(within)
 
     def _apart(self, x, y, space):
         # True for a clash whatever the slots do, None for none, or (left slot,
@@ -708,15 +725,14 @@ class Model:
         return (left.s1, right.s0, need)
 
 
-def solve(model, limit=DETERMINISTIC_LIMIT):
+def solve(model, limit=DETERMINISTIC_LIMIT, feasibility=False, most_met1=None):
     model.build()
     resources = model.resources
     conflicts = model.conflicts()
-    slack = model.width - 2 * model.edge_gap - model.least[-1]
-    if slack < 0:
+    if model.width - 2 * model.edge_gap - model.least[-1] < 0:
         return None
     m = cp_model.CpModel()
-    stretch = Stretch(model, m, conflicts, slack)
+    positions = Positions(model, m)
 
     use = {}
     for key, resource in resources.items():
@@ -759,7 +775,7 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
         if resources[a].owner is not None and resources[b].owner is not None:
             if bound is None:
                 raise ComposeError(f"{model.cell}: fixed shapes {_name(a)} and {_name(b)} clash")
-            stretch.require(always, bound)
+            positions.require(always, bound)
             continue
         if any_net:
             if bound is None:
@@ -767,7 +783,7 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
             else:
                 both = m.NewBoolVar("")
                 m.Add(both >= used(a) + used(b) - 1)
-                stretch.require(both, bound)
+                positions.require(both, bound)
             continue
         nets_a = use[a]
         nets_b = use[b]
@@ -778,7 +794,7 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
         apart = m.NewBoolVar("")
         for net, variable in nets_a.items():
             m.Add(variable + used(b) - nets_b.get(net, 0) - 1 <= apart)
-        stretch.require(apart, bound)
+        positions.require(apart, bound)
 
     # connection: one flow a net from its first terminal to every other and to its access point
     flows = {}
@@ -855,15 +871,15 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
     wires = [model.length(key) * variable for key, nets in use.items()
              if resources[key].owner is None and key[0] != "access" for variable in nets.values()]
 
-    # The least count of nets on met1 is proven over every stretch of the gaps,
-    # by trying no net on met1, then each single net, then each pair, and so on.
-    # The wiring, met1 with it, is then reduced at the stretches of that plan
-    # within a second deterministic budget, and compaction fixes x.
+    # The least count of nets on met1 is proven over every position of the
+    # slots, by trying no net on met1, then each single net, then each pair, and
+    # so on up to most_met1. The wiring, met1 with it, is then reduced at the
+    # positions of that plan within a second deterministic budget, and
+    # compaction fixes x.
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = limit
-    values = {}
     jumpers = dict(zip(sorted(mcons), jumped))
     ranked_nets = sorted(jumpers, key=lambda net: (model.spans[net][0] - model.spans[net][1], net))
     m.AddDecisionStrategy([jumpers[net] for net in ranked_nets], cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
@@ -872,8 +888,11 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
         return None
     if status not in (cp_model.FEASIBLE, cp_model.OPTIMAL):
         raise Undecided(f"feasibility undecided ({solver.StatusName(status)})")
+    if feasibility:
+        return True
     found = False
-    for count in range(len(ranked_nets) + 1):
+    most = len(ranked_nets) if most_met1 is None else min(most_met1, len(ranked_nets))
+    for count in range(most + 1):
         for chosen_nets in itertools.combinations(ranked_nets, count):
             m.ClearAssumptions()
             m.AddAssumptions([jumpers[net].Not() for net in ranked_nets if net not in chosen_nets])
@@ -893,7 +912,7 @@ def solve(model, limit=DETERMINISTIC_LIMIT):
     for net in ranked_nets:
         if net not in chosen_nets:
             m.Add(jumpers[net] == 0)
-    stretch.hold(solver)
+    positions.hold(solver)
     chosen_values = {variable: solver.Value(variable) for nets_of in use.values()
                      for variable in nets_of.values() if not isinstance(variable, int)}
     if WIRING_LIMIT:
@@ -930,42 +949,22 @@ class Undecided(RuntimeError):
     pass
 
 
-# Each gap between neighbouring slots takes its least width plus one stretch
-# from a short list, the amounts by which single clashes across that gap alone
-# need it wider. A bound across several gaps is a clause over their stretches,
-# which may ask for more than the least, so the plan errs only towards space.
-class Stretch:
-    def __init__(self, model, solver_model, conflicts, slack):
+# Each slot has an x position on the manufacturing grid, no nearer its
+# neighbour than the gap's least width, and a clash that depends on the
+# positions is one enforced distance between two slots or a slot and an edge.
+class Positions:
+    def __init__(self, model, solver_model):
         self.model = model
         self.m = solver_model
-        self.slack = slack
-        count = len(model.gaps)
-        amounts = [{0} for _ in range(count)]
-        for a, b, bound, any_net in conflicts:
-            if bound is None:
-                continue
-            left, right, need = bound
-            first = 0 if left == LEFT else left
-            last = count if right == RIGHT else right
-            deficit = need - self._least(left, right)
-            if 0 < deficit <= slack and last - first == 1:
-                amounts[first].add(deficit)
-        self.amounts = [sorted(values) for values in amounts]
-        self.choose = [{value: solver_model.NewBoolVar(f"g{gap}+{value}") for value in values}
-                       for gap, values in enumerate(self.amounts)]
-        for options in self.choose:
-            solver_model.AddExactlyOne(options.values())
-        solver_model.Add(sum(self.width(gap) for gap in range(count)) <= slack)
+        right = model.width - model.edge_gap
+        self.x = []
+        for s in range(len(model.gaps) + 1):
+            low = model.edge_gap + model.least[s]
+            high = right - (model.least[-1] - model.least[s])
+            self.x.append(solver_model.NewIntVar(low // GRID, high // GRID, f"x{s}"))
+        for s, gap in enumerate(model.gaps):
+            solver_model.Add(self.x[s + 1] - self.x[s] >= -(-gap // GRID))
         self.bounds = {}
-
-    def width(self, gap):
-        return sum(value * literal for value, literal in self.choose[gap].items())
-
-    def _least(self, left, right):
-        model = self.model
-        if left == LEFT:
-            return model.edge_gap + model.least[right]
-        return model.least[right] - model.least[left]
 
     def require(self, condition, bound):
         # one literal per distinct bound, implied by every clash that needs it
@@ -975,33 +974,18 @@ class Stretch:
 
     def _literal(self, bound):
         left, right, need = bound
-        m = self.m
-        literal = m.NewBoolVar("")
+        literal = self.m.NewBoolVar("")
         if right == RIGHT:
-            room = self.model.width - self.model.edge_gap - self.model.least[left] - need
-            m.Add(sum(self.width(gap) for gap in range(left)) <= room).OnlyEnforceIf(literal)
-            return literal
-        first = 0 if left == LEFT else left
-        deficit = need - self._least(left, right)
-        self._cover(literal, list(range(first, right)), deficit, [])
+            self.m.Add(self.x[left] <= (self.model.width - need) // GRID).OnlyEnforceIf(literal)
+        elif left == LEFT:
+            self.m.Add(self.x[right] >= -(-need // GRID)).OnlyEnforceIf(literal)
+        else:
+            self.m.Add(self.x[right] - self.x[left] >= -(-need // GRID)).OnlyEnforceIf(literal)
         return literal
 
-    def _cover(self, condition, gaps, deficit, taken):
-        # forbid every choice of stretches whose sum falls short of the deficit
-        gap = gaps[0]
-        if len(gaps) == 1:
-            enough = [literal for value, literal in self.choose[gap].items() if value >= deficit]
-            self.m.AddBoolOr([condition.Not()] + [literal.Not() for literal in taken] + enough)
-            return
-        for value, literal in self.choose[gap].items():
-            if value >= deficit:
-                continue
-            self._cover(condition, gaps[1:], deficit - value, taken + [literal])
-
     def hold(self, solver):
-        for options in self.choose:
-            for literal in options.values():
-                self.m.Add(literal == solver.Value(literal))
+        for variable in self.x:
+            self.m.Add(variable == solver.Value(variable))
 
 
 # the least x of every slot that keeps apart the shapes the plan holds
@@ -1051,33 +1035,36 @@ def plan(cell, rules, template, schematic=None, order=None, most=None, limit=DET
     n_devices, p_devices, pins = devices(schematic, cell)
     candidates = ranked(placements(cell, n_devices, p_devices, pins, rules, order))
     most = goal_sites(cell) if most is None else most
-    key = _cache_key(cell, schematic, rules, template, order, most, limit)
+    key = _cache_key(cell, n_devices + p_devices, pins, rules, template, order, most, limit)
     if cache is not None:
-        for path in (schematic.with_suffix(".plan.json"), cache / f"{cell}.json"):
+        for path in dict.fromkeys((schematic.with_suffix(".plan.json"), stored_path(cell), cache / f"{cell}.json")):
             found = _load(path, key, candidates)
             if found is not None:
                 return found
 
+    # At each width every placement and strip is solved in rank order for its
+    # least count of nets on met1, and a later one is taken only with fewer.
     least = candidates[0].sites
     tried = []
     result = None
     for sites in range(least, most + 1):
         tried.append(sites)
         for placement in candidates:
-            if placement.sites > sites:
+            if placement.sites > sites or (result is not None and result.met1 == 0):
                 continue
             for loop in (False, True):
                 model = Model(cell, rules, template, placement, sites, pins, loop)
+                fewer = None if result is None else result.met1 - 1
                 try:
-                    result = solve(model, limit)
+                    found = solve(model, limit, most_met1=fewer)
                 except Undecided as error:
                     raise ComposeError(f"{cell}: the plan at {sites} sites for the order "
                                        f"{' '.join(placement.order)} is undecided at the limit, {error}; "
                                        f"widths tried: {_widths(tried)}") from None
-                if result is not None:
+                if found is not None:
+                    result = found
+                if result is not None and result.met1 == 0:
                     break
-            if result is not None:
-                break
         if result is not None:
             break
     if result is None:
@@ -1093,14 +1080,20 @@ def plan(cell, rules, template, schematic=None, order=None, most=None, limit=DET
 # the writers, the LEF and the tests of one build solve each cell once, and in
 # cells/CELL/CELL.plan.json, which `python -m zunal.compose CELL --store`
 # writes, so that a clean build solves only a cell whose inputs have changed.
-def _cache_key(cell, schematic, rules, template, order, most, limit):
+# The digest takes the devices and pins of the CDL, not its text, so that a
+# comment or the order of the device lines does not call for a new solve.
+def _cache_key(cell, devices_of, pins, rules, template, order, most, limit):
     digest = hashlib.sha256()
-    for path in (Path(__file__), schematic):
-        digest.update(Path(path).read_bytes())
-    digest.update(json.dumps([cell, template, list(order or []), most, limit, rules.names(),
-                              [rules[name] for name in rules.names()], ortools.__version__],
+    digest.update(Path(__file__).read_bytes())
+    netlist = sorted((d.name, d.model, d.drain, d.gate, d.source, d.body, d.width, d.length) for d in devices_of)
+    digest.update(json.dumps([cell, netlist, sorted(pins.items()), template, list(order or []), most, limit,
+                              rules.names(), [rules[name] for name in rules.names()], ortools.__version__],
                              sort_keys=True, default=str).encode())
     return digest.hexdigest()
+
+
+def stored_path(cell):
+    return layout.schematic_path(cell).with_suffix(".plan.json")
 
 
 def _load(path, key, candidates):
@@ -1129,6 +1122,24 @@ def _store(path, key, result, candidates):
     temporary = path.with_suffix(".tmp")
     temporary.write_text(json.dumps(stored, sort_keys=True, indent=1, default=str) + "\n")
     temporary.replace(path)
+
+
+# whether each placement and strip routes at a width, with one rule relaxed or none
+def study(cell, rules, template, sites, relax, order=None, schematic=None, limit=DETERMINISTIC_LIMIT):
+    n_devices, p_devices, pins = devices(Path(schematic or layout.schematic_path(cell)), cell)
+    found = []
+    for placement in ranked(placements(cell, n_devices, p_devices, pins, rules, order)):
+        if placement.sites > sites:
+            continue
+        for loop in (False, True):
+            model = Model(cell, rules, template, placement, sites, pins, loop, relax)
+            try:
+                routes = "routes" if solve(model, limit, feasibility=True) else "does not route"
+            except Undecided:
+                routes = "undecided"
+            strip = "low" if loop else "high"
+            found.append(f"{cell} {sites} sites order {' '.join(placement.order)} p strip {strip}: {routes}")
+    return found
 
 
 def _widths(tried):
@@ -1253,7 +1264,13 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--plan", action="store_true", help="print the placement, each net's resources and the width")
     parser.add_argument("--store", action="store_true", help="keep the plan beside the cell's CDL")
+    parser.add_argument("--sites", type=int, help="say whether each placement and strip routes at this width")
+    parser.add_argument("--relax", metavar="RULE", help="with --sites, drop RULE between shapes within --slots")
+    parser.add_argument("--slots", metavar="FIRST:LAST", help="the window of slots, both included")
+    parser.add_argument("--every-order", action="store_true", help="with --sites, every order, not the source's")
     options = parser.parse_args(argv)
+    if options.sites is not None or options.relax is not None:
+        return _study(options)
     try:
         cell = layout.build(options.cell)
     except (GeometryError, layout.LayoutError, rule_table.RuleError) as error:
@@ -1270,9 +1287,32 @@ def main(argv=None):
         if not built.is_file():
             print(f"zunal.compose: {built} is missing; the plan came from the committed one", file=sys.stderr)
             return 1
-        target = layout.schematic_path(options.cell).with_suffix(".plan.json")
+        target = stored_path(options.cell)
         target.write_text(built.read_text())
         print(f"zunal.compose: wrote {target}")
+    return 0
+
+
+def _study(options):
+    relax = None
+    try:
+        if options.sites is None:
+            raise ValueError
+        if options.relax is not None:
+            first, last = (int(part) for part in (options.slots or "").split(":"))
+            if first > last:
+                raise ValueError
+            relax = (options.relax, first, last)
+    except ValueError:
+        print("zunal.compose: --relax needs --sites N and --slots FIRST:LAST", file=sys.stderr)
+        return 1
+    try:
+        order = None if options.every_order else getattr(layout.source(options.cell), "ORDER", None)
+        lines = study(options.cell, rule_table.load(), layout.load_template(), options.sites, relax, order)
+    except (GeometryError, layout.LayoutError, rule_table.RuleError) as error:
+        print(f"zunal.compose: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     return 0
 
 
