@@ -106,7 +106,7 @@ The architecture was reviewed before it was built and twice more as it grew. The
      - With met1 minimised before width, any met1-free plan at 8 sites beats every 7-site plan of th22_1 with one jumper, so the composer misses a goal that a plan meets.
      - medium-high
      - The pin keep-out is a hard constraint, widths are tried from the lower bound up and the first feasible one is taken, then met1 is minimised, and placements go to the plan in score order.
-     - zunal/compose.py (doc/layout.md). tests/test_compose.py: a case infeasible at 4 sites is taken at 5, a case with no width up to its limit fails, placements offered in either order give the narrower one, pins hold no met1 and met1 near an access point clashes. Covered for th22_1 and th22n_1; th23_1 and th34w2_1 are drawn by the channel composer until work order 2c.
+     - zunal/compose.py (doc/layout.md). At the first width that routes, the least count of nets on met1 is taken over every placement and strip. tests/test_compose.py: a case infeasible at 4 sites is taken at 5, a case with no width up to its limit fails, placements offered in either order give the narrower one, pins hold no met1 and met1 near an access point clashes. Covered for th22_1 and th22n_1; th23_1 and th34w2_1 are drawn by the channel composer until work order 2c.
    * - R20
      - A fault entry simulates one row alone, so a static hold bench with its current reversed would pass th23_1 without its hold devices unseen.
      - medium

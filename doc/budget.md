@@ -22,7 +22,7 @@ Within `signoff run`, the checks run side by side. The spec check, which runs th
 
 ## Composer
 
-The composer solves a cell only when its inputs differ from the plan committed beside its CDL, so a clean build of the library draws th22_1 from its committed plan. A solve is slow. Two solves of th22_1 at commit 99e9d5e, in separate processes side by side on the eight-core machine and unpinned, took 367 s and 374 s and gave the same plan. Most of that time goes to proving 7 sites infeasible in both strip positions and to finding a plan at 8 sites with no net on met1. th22n_1 is drawn by the grid composer, so the fault th22n_reset_dropped solves nothing.
+The composer solves a cell only when its inputs differ from the plan committed beside its CDL, so a clean build of the library draws th22_1 and th22n_1 from their committed plans, and so does the fault th22n_reset_dropped, whose layout source composes th22n_1 from the committed devices. `make plans` solved both cells in 140 s, one after the other, on the eight-core machine with other work running. Before the model took x positions on the grid, two solves of th22_1 at commit 99e9d5e took 367 s and 374 s.
 
 ## Ten cells
 

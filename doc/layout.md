@@ -12,7 +12,7 @@ The n row grows up from 0.235 um, so that the poly end caps stay half a poly spa
 
 ## Composer
 
-zunal/compose.py draws th22_1 from its CDL. The cell source names the column order and the widest cell to try, and the composer finds every device pairing and orientation that fits that order without a diffusion break. It works in four steps, and `python -m zunal.compose CELL --plan` prints the result of the first three.
+zunal/compose.py draws th22_1 and th22n_1 from their CDLs. The cell source names the column order and the widest cell to try, and the composer finds every device pairing and orientation that fits that order without a diffusion break. It works in four steps, and `python -m zunal.compose CELL --plan` prints the result of the first three.
 
 ### Placement
 
@@ -42,41 +42,23 @@ The plan is an exact model in OR-Tools CP-SAT. The x positions it works on are t
 | met1 node, met1 wire, mcon | met1 and the mcon's cut and pad |
 | pin access point | the pad of a block's mcon on an li node of the pin |
 
-Rails, rail ties, diffusion contacts and the gate columns are fixed shapes of their nets. Two shapes clash when they come nearer than their layer's spacing, measured as euclidean distance, which is how both DRC decks of `signoff run` measure it. Contact cuts keep their spacing whatever their nets, and an mcon may not overlap a poly or diffusion contact. A clash between shapes at fixed distance forbids two nets from holding both. A clash that depends on the x positions widens the gaps between its slots instead. Each gap takes its least width plus one stretch from a short list, the amounts by which single clashes across that gap need it wider, and the sum of the stretches must fit the cell.
+Rails, rail ties, diffusion contacts and the gate columns are fixed shapes of their nets. Two shapes clash when they come nearer than their layer's spacing, measured as euclidean distance, which is how both DRC decks of `signoff run` measure it. Contact cuts keep their spacing whatever their nets, and an mcon may not overlap a poly or diffusion contact. A clash between shapes at fixed distance forbids two nets from holding both. A clash that depends on the x positions is a least distance between two slots, or between a slot and the cell's edge, which holds whenever different nets hold the two shapes. Each slot has an x position on the 5 nm grid, no nearer its neighbour than the least gap between them. An earlier form of the model gave each gap one stretch from a short list of amounts. It took 367 s to plan th22_1 at commit 99e9d5e and could not decide within 25 minutes whether th22n_1 needs met1 at 9 sites.
 
-Each net joins its terminals, its contacts and gate columns, by a flow from its first terminal, and every pin reaches one access point. met1 carries internal nets only, and no met1 of another net comes within its spacing of a pin's access point. Widths are tried from the placement's lower bound up to the source's limit, and at each width every placement in rank order, with the high strip and then the low one. The first plan found is taken. At that width the model proves the least count of mcons, then reduces the count of wiring resources at the stretches of that plan for a second deterministic budget. A width is refused only when the solver proves it infeasible, and a solve that stops at its deterministic limit without a proof is an error that names the cell and the widths tried.
+Each net joins its terminals, its contacts and gate columns, by a flow from its first terminal, and every pin reaches one access point. met1 carries internal nets only, and no met1 of another net comes within its spacing of a pin's access point. Widths are tried from the placement's lower bound up to the source's limit. At the first width that routes, every placement is solved in rank order, with the high strip and then the low one, for its least count of nets on met1, and a later one replaces the plan only with fewer. The wiring resources are then reduced at the positions of that plan for a second deterministic budget. A width is refused only when the solver proves it infeasible, and a solve that stops at its deterministic limit without a proof is an error that names the cell and the widths tried.
 
 The least count of nets on met1 is found by trying no net on met1, then each internal net alone in order of its span, then each pair, and the first that routes is proven least, since every smaller count was proven infeasible. The solver runs with one worker, a fixed seed and deterministic limits, and OR-Tools is pinned in pyproject.toml, so the plan of a cell repeats. tests/test_compose.py compares the plan of each cell with a fixture in tests/cases/.
 
-A plan is kept under a digest of the composer's source, the CDL, the rules, the template, the order, the widest cell and the limits, in build/plans for one build and in cells/CELL/CELL.plan.json for the repository, which `make plans` writes from the last build. A layout whose inputs match a stored digest is drawn from that plan without solving, and any change to these inputs makes the composer solve again. A test checks that each committed plan is that of the current inputs.
+A plan is kept under a digest of the composer's source, the devices and pins of the CDL, the rules, the template, the order, the widest cell and the limits, in build/plans for one build and in cells/CELL/CELL.plan.json for the repository, which `make plans` writes from the last build. A layout whose inputs match a stored digest is drawn from that plan without solving, and any change to these inputs makes the composer solve again. A comment in the CDL or the order of its device lines is not part of the digest. A test checks that each committed plan is that of the current inputs.
 
 ### Compaction and writing
 
 Compaction takes each slot as far left as the plan's own shapes allow, from the least gaps and the clashes between the shapes that the plan holds, so every gap is as wide as its contents need. The shapes of every net are written, notches narrower than a layer's spacing inside one net are filled, and an npc band across the cell covers the poly contacts. Each pin is labelled at its access point and ZN at its n-row contact. The writers of zunal/gds.py and zunal/mag.py then write the cell.
 
-## Grid composer
-
-th22n_1 is still drawn by the grid composer of zunal/grid.py, which draws the rows at the contacted gate pitch of 0.43 um. Rail contacts sit at the rail edge of their strip under li that reaches sideways to the rail, and every other diffusion contact sits at the channel edge under li that reaches 0.08 um above and below the cut. Regions are as short as the contact and gate rules allow, and a cell source lengthens a region or moves its contact where its wiring needs the room.
-
-zunal/wiring.py then routes every net on a grid. Its x positions are the contacts, the gate columns and the middle of any gap wide enough for one more li track, and its five li levels run 0.34 um apart between the ground and power ties.
-
-| level | y (um) | use |
-|---|---|---|
-| 0 | 0.66 | n-row contacts enter here; no wire passes a ground tie |
-| 1 to 3 | 1.00, 1.34, 1.68 | li wires and poly contacts |
-| 4 | 2.02 | p-row contacts enter here; no wire passes another net's p contact |
-
-Every choice of the router, an li or met1 node or wire, an mcon, a poly contact with its li pad along or across the level, or a poly bridge between neighbouring columns of one net, is a resource that holds the shapes it would draw. Two resources clash when their shapes on one layer come closer than the layer's spacing rule, and an mcon may not overlap a poly or diffusion contact, since Magic keeps those types apart on the li plane. A resource too near a fixed shape, such as a tie or another net's contact, belongs to that shape's net.
-
-The router negotiates congestion: each round it routes every net again, and a resource costs more the more other nets hold resources that clash with it, and more again for each round in which it took part in a clash. A net may join its n and p parts through the poly of its own gate column, which is how a cell avoids met1 where one net must cross another. A step on met1 costs six times a step on li, so met1 is used only where li cannot pass. Every pin keeps at least one li node where a block's router can drop an mcon with no met1 or mcon of another net near. Once nothing clashes, each net is routed once more alone at its plain cost, which removes detours left by the negotiation. The router is deterministic, so a source gives the same layout on every run.
-
-The poly contacts of adjacent columns must be two levels apart unless the region between them is at least 0.33 um long, since their poly pads reach 0.06 um past the column on both sides.
-
 ## Channel composer
 
 th23_1 and th34w2_1 are still drawn by the channel composer of zunal/channel.py. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions after the contacts of chosen regions.
 
-Both composers draw one width across a row. A gate narrower than the diffusion regions beside it would leave its field poly against the diffusion edge (poly.4) and a notch under difftap.3, so the pfets that are widened for the delay limit, as doc/sizing.md describes, take the whole p row with them. The poly contacts sit in the channel below the p strip, so from 0.49 um the channel loses its top poly contact level, and from 0.59 um the rail contact beside a widened pfet takes a second cut, which pushes the li levels down onto the n row. The widest p row that the channel composer draws in either cell is 0.585 um.
+Neither composer draws more than one width across a row. A gate narrower than the diffusion regions beside it would leave its field poly against the diffusion edge (poly.4) and a notch under difftap.3, so the pfets that are widened for the delay limit, as doc/sizing.md describes, take the whole p row with them. The poly contacts sit in the channel below the p strip, so from 0.49 um the channel loses its top poly contact level, and from 0.59 um the rail contact beside a widened pfet takes a second cut, which pushes the li levels down onto the n row. The widest p row that the channel composer draws in either cell is 0.585 um.
 
 The channel router lets a pin net take a met1 jumper, which the LEF covers with an obstruction, so a layout that routes in the channel can still leave a pin that OpenROAD cannot reach. The searches below kept only layouts that pass `make route`.
 
@@ -86,24 +68,37 @@ th34w2_1 is drawn in the form whose pull-up A'Z'(B' + C' + D') + B'C'D'(A' + Z')
 
 ## Cells
 
-The widths, device counts and the met1 inside the rails of th22_1 are read from the layout built at commit 99e9d5e, those of th22n_1 from the layout built at commit ba140e3, those of th23_1 and th34w2_1 from the layouts built at commit cd3cf26, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
+The widths, device counts and the met1 inside the rails of th22_1 and th22n_1 are read from the layouts built at commit ffedb2d, those of th23_1 and th34w2_1 from the layouts built at commit cd3cf26, and the kit cells' from their GDS. The wiring capacitance is the sum of every capacitor in the netlist that `signoff extract` wrote from the same layouts, for the kit cells too, and the next column leaves out the capacitance between the rails and the bodies.
 
 | cell | composer | sites | devices | wiring (fF) | wiring without rails and bodies (fF) | met1 between the rails (um2) | mcons between the rails |
 |---|---|---|---|---|---|---|---|
-| th22_1 | one | 8 | 12 | 5.17 | 3.40 | 0 | 0 |
+| th22_1 | one | 8 | 12 | 5.21 | 3.44 | 0 | 0 |
 | th23_1 | channel | 14 | 18 | 9.83 | 6.99 | 2.56 | 14 |
-| th22n_1 | grid | 9 | 14 | 5.64 | 3.64 | 0.29 | 2 |
+| th22n_1 | one | 9 | 14 | 5.71 | 3.73 | 0 | 0 |
 | th34w2_1 | channel | 19 | 22 | 13.18 | 9.46 | 3.40 | 16 |
 | sky130_fd_sc_hd__maj3_1 | kit | 8 | 14 | 5.07 | 3.31 | 0 | 0 |
 | sky130_fd_sc_hd__and3b_1 | kit | 7 | 10 | 4.38 | 2.73 | 0 | 0 |
 
-th22_1 is drawn by the one composer in the order ZN Z B A B Z with the p strip high, and no net takes met1. Its plan is infeasible at 7 sites with the p strip high and low. On the grid composer it was 8 sites wide with 5.07 fF of wiring and a met1 jumper on ZN under 2 mcons, and before that with 5.49 fF and 1.07 um2 of met1 under 7 mcons, which OpenROAD's detailed router could not reach.
+th22_1 is drawn in the order ZN Z B A B Z with the p strip high, and no net takes met1. The grid composer with a negotiated router that drew it before was also 8 sites wide, with 5.07 fF of wiring and a met1 jumper on ZN under 2 mcons.
 
-The one composer did not draw th22n_1. In the order RST ZN Z B A B Z it proved 8 sites infeasible with the p strip high in 137 s and low in 78 s, and at 9 sites it found a plan with three nets on met1 in 203 s, unpinned on the eight-core machine beside other solves. Its proof of the least count of nets on met1 then ran for more than 25 minutes without an end, so th22n_1 is still drawn by the grid composer and stands in signoff/pending as miss:th22n_1_composer.
+th22n_1 keeps the networks of th22_1 and drives Z with a NOR of ZN and RST, whose two pfets are in series between VPWR and Z. Z therefore ends the p row, the NOR takes the left end of both rows, and the column order is RST ZN Z B A B Z. The plan joins the ZN contacts of the two rows on li around the Z and B tracks, through the poly of the ZN column, with the p strip high and no met1. The grid composer drew th22n_1 at 9 sites too, with 5.64 fF of wiring and a met1 jumper on ZN under 2 mcons.
 
-th22n_1 keeps the networks of th22_1 and drives Z with a NOR of ZN and RST, whose two pfets are in series between VPWR and Z. Z therefore ends the p row, the NOR takes the left end of both rows, and the column order is RST ZN Z B A B Z. The Z contacts of the two rows lie on either side of the RST column, so the Z region after RST is lengthened to leave a free track beside the RST poly contact. A met1 jumper joins the ZN contacts of the two rows where Z and B cross on li.
+Both cells are one site over their density goals. `python -m zunal.compose CELL --sites N --every-order` proves every order infeasible at 7 sites for th22_1 and at 8 for th22n_1, with the p strip high and low, in about 3 s a placement and strip. The study below names the point that is full.
 
-th22n_1 is 9 sites wide, one site over its density goal. At 8 sites the diffusion of its seven columns leaves 120 nm beyond the least region lengths. A seeded search over the 144 column orders and row nets of the shared form that need no diffusion break, with random region lengths and contact places and 30 to 60 rounds of negotiation, routed none of more than a thousand layouts at 8 sites, and the layouts that routed at 9 sites lengthened their regions by 345 nm or more in all.
+### Study of a full point
+
+`python -m zunal.compose CELL --sites N --relax RULE --slots FIRST:LAST` solves each placement and strip of the source's order at N sites with one spacing rule dropped between shapes that both lie within a window of slots, rails included, and says whether it routes. The rules are li.3, poly.2, met1.2, licon.2 and ct.2, stack for an mcon over a contact, and access for met1 near a pin's access point. A window that routes is a place where that rule alone keeps the cell from the width.
+
+| cell | width | rule dropped | window of slots | routes |
+|---|---|---|---|---|
+| th22_1 | 7 | li.3 | the whole cell | high and low |
+| th22_1 | 7 | poly.2, licon.2, ct.2, stack, access or met1.2 | the whole cell | neither |
+| th22_1 | 7 | li.3 | 0 to 4 | high |
+| th22n_1 | 8 | li.3 | the whole cell | high and low |
+| th22n_1 | 8 | poly.2, licon.2, ct.2, stack, access or met1.2 | the whole cell | neither |
+| th22n_1 | 8 | li.3 | 10 to 14 | high |
+
+No window of one to four slots routes either cell, and no other window of five. Both windows hold the same arrangement. The internal nets s and sp each join two regions on either side of a region tied to VGND and VPWR, beside the gate columns of B and Z, so they pass the ties on the first li levels clear of them. The composer offers no other resource at that point, and which resource of the kit's cells would free it is not known.
 
 ## Routing test
 
@@ -113,12 +108,12 @@ th22n_1 is 9 sites wide, one site over its density goal. At 8 sites the diffusio
 
 The DRC of `signoff run` does not check poly.7 on pfet_01v8_hvt, so `make poly7` measures it in the built GDS of every cell with zunal/poly7.py. A gate is poly over diffusion under psdm, and the check takes every gate that overlaps hvtp. From each side of such a gate it measures in x to the edge of the p diffusion, at every y of the gate's width, so a step to a narrower width counts where it lies, even over only part of the gate. A strip end or a step ends the diffusion, and another gate of the same strip does not. The command prints each cell's least extension with its gate and side, and exits with an error when an extension is below poly.7 in the rule table, when a GDS is missing or unreadable, or when a cell holds no hvt gate. A gate whose poly ends inside the diffusion, or a shape that is not rectilinear, also fails, since the check measures vertical gates only.
 
-The figures below are from `make poly7` on the layouts built at commit c9b4bba. Every p strip of these cells has one width, so each least extension lies at a strip end.
+The figures below are from `make poly7` on the layouts built at commit ffedb2d. Every p strip of these cells has one width, so each least extension lies at a strip end.
 
 | cell | least extension (um) | side | gate x (um) |
 |---|---|---|---|
 | th22_1 | 0.280 | left | 0.415 to 0.565 |
-| th22n_1 | 0.285 | right | 3.535 to 3.685 |
+| th22n_1 | 0.280 | left | 0.415 to 0.565 |
 | th23_1 | 0.320 | left | 0.455 to 0.605 |
 | th34w2_1 | 0.320 | left | 0.455 to 0.605 |
 
