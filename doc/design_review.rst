@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before it was built and twice more as it grew. The first round raised R1 to R12, the second, after work order 1, raised R13 to R17, and the third, after work order 2, raised R18 to R21. A separate reading of the plan raised one case, the two-register loop, which is the same finding as R13. Each row gives the case that fails without the fix, its severity, the fix, and the test or run that covers it now, or the work order that will. A finding is marked covered only where that test or run checks the whole of its fix.
+The architecture was reviewed before it was built and twice more as it grew. The first round raised R1 to R12, the second, after work order 1, raised R13 to R17, the third, after work order 2, raised R18 to R21, and the fourth, after work order 2a, raised R22 to R27. A separate reading of the plan raised one case, the two-register loop, which is the same finding as R13. Each row gives the case that fails without the fix, its severity, the fix, and the test or run that covers it now, or the work order that will. A finding is marked covered only where that test or run checks the whole of its fix.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,29 @@ The architecture was reviewed before it was built and twice more as it grew. The
      - medium
      - OR-Tools is pinned, a tie-break on x positions makes the optimum unique, only a proven optimum is accepted, and a test compares every cell's plan with a committed fixture.
      - OR-Tools 9.15.6755 is pinned in pyproject.toml, the model is built in a fixed order, the least count of nets on met1 must be proven, a solve stopped at its limit fails, and compaction fixes the x positions. The wiring is reduced afterwards within a fixed deterministic budget without a proof, so the plan is one of possibly several equal ones, chosen repeatably by one worker and a fixed seed. Two solves of th22_1 in separate processes gave the same plan. tests/test_compose.py compares the plans of th22_1 and th22n_1 with tests/cases/th22_1.plan and tests/cases/th22n_1.plan.
+   * - R22
+     - The wide part of a stepped region reaches 0.075 um from the narrow gate's poly, so a poly contact cleared only from its own column's band comes 0.191 um from the 0.64 um part, under Magic's 0.235 um from p diffusion.
+     - high
+     - A contact site's clearance comes from the widest diffusion within that distance in x.
+     - zunal/compose.py takes each column's poly contact levels from the widest device of that column and its two neighbours. tests/test_compose.py: a narrow column beside a wide one gets the wide column's levels, and every poly contact of the stepped test strip keeps 0.235 um from every p diffusion shape. Covered for the one composer; th23_1 and th34w2_1 are drawn by the channel composer until work order 2c.
+   * - R23
+     - zunal:drc:poly7_hvt can leave signoff/pending only when signoff checks poly.7 on hvt pfets, and every cell has hvt pull-ups, so the row blocks every release.
+     - high
+     - None. The row stays open until signoff checks the rule, and the own check stands in meanwhile.
+     - The 'tool:' row zunal:drc:poly7_hvt in signoff/pending, and ``make poly7`` in CI (doc/layout.md). Open by design.
+   * - R24
+     - An own check on every device type re-judges signoff, a centre-line measure misses a 0.64 to 0.585 um step, and a region-length measure flags every open 0.21 um region.
+     - medium
+     - Only gates under hvtp, measured along every segment of their source and drain edges.
+     - zunal/poly7.py and tests/test_poly7.py: a step 0.245 um from a wide gate fails and 0.250 um passes, a 0.64 to 0.585 um step is reported over its 0.055 um, the least of two unequal margins is reported in both orders, and a missing or unreadable GDS fails. Covered.
+   * - R25
+     - The chosen sizings of th23_1 and th34w2_1 meet 1.0 ns at 0.956 and 0.990 ns before wiring, and a step adds diffusion to a node that rides with ZN.
+     - medium
+     - The delay row runs again on the composed extraction, and a miss is resized from it with the next width up before the cell is committed.
+     - The spec rows delay_th23_1 and delay_th34w2_1 of ``signoff run``. Open until work order 2c draws both cells at their chosen sizings on the one composer.
+   * - R26
+     - The lower bounds assume uniform strips and licon.11 at 0.055 um, which the sized, stepped strips do not allow.
+     - low
+     - Bounds on the sized, stepped strips with the rule table's values, and licon.11a at 0.050 um.
+     - zunal/compose.py ranks placements by their exact width with a stepped region at least poly.7 plus poly.4 long, and rules/sky130.toml holds licon.11a. tests/test_compose.py checks the stepped region length. Covered.
+

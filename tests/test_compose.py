@@ -239,12 +239,57 @@ def test_no_gap_wider_than_its_contents_need(composed):
     assert compose.compact(model, model.conflicts(), held) == plan.x
 
 
-def test_wider_strips_are_not_drawn_yet():
+def stepped_strip():
+    return compose.compose("step_1", RULES, TEMPLATE, order=("A", "B", "C"), schematic=CASES / "step_1.cdl",
+                           most=6)
+
+
+def test_stepped_strip_equals_its_fixture():
+    assert stepped_strip().plan.text() == (CASES / "step_1.plan").read_text()
+
+
+def test_stepped_regions_keep_poly7_from_the_wider_gate_and_poly4_from_the_narrower():
+    cell = stepped_strip()
+    first, narrow, last = sorted(cell.shapes["scpmoshvt"])
+    assert [gate.y1 - gate.y0 for gate in (first, narrow, last)] == [640, 420, 640]
+    wide_parts = [rect for rect in cell.shapes["pdiff"] if rect.y1 - rect.y0 == 640]
+    (right_of_first,) = [rect for rect in wide_parts if rect.x0 == first.x1]
+    (left_of_last,) = [rect for rect in wide_parts if rect.x1 == last.x0]
+    assert right_of_first.x1 - first.x1 == last.x0 - left_of_last.x0 == RULES["poly.7"]
+    assert narrow.x0 - right_of_first.x1 >= RULES["poly.4"]
+    assert left_of_last.x0 - narrow.x1 >= RULES["poly.4"]
+
+
+def test_stepped_region_contact_sits_in_the_narrow_part():
+    cell = stepped_strip()
+    narrow_top = 2485 - 420
+    inner = [cut for cut in cell.shapes["pdiffc"] if 600 < cut.x0 < 1700]
+    assert inner and all(cut.y0 - RULES["licon.5a"] >= narrow_top for cut in inner)
+
+
+def test_poly_contacts_keep_clear_of_the_wide_part_of_a_step():
+    cell = stepped_strip()
+    clearance = RULES["psd.5a"] + RULES["licon.9"]
+    for cut in cell.shapes["polycont"]:
+        for diff in cell.shapes["pdiff"]:
+            gap_x = max(diff.x0 - cut.x1, cut.x0 - diff.x1, 0)
+            gap_y = max(diff.y0 - cut.y1, cut.y0 - diff.y1, 0)
+            assert gap_x * gap_x + gap_y * gap_y >= clearance * clearance, (cut, diff)
+
+
+def test_poly_contact_levels_take_the_widest_diffusion_within_reach():
     n_devices, p_devices, pins = compose.devices(CASES / "buf_1.cdl", "buf_1")
+    (uniform,) = compose.placements("buf_1", n_devices, p_devices, pins, RULES)
     p_devices = [dataclasses.replace(device, width=0.64) if device.name == "MP1" else device for device in p_devices]
     (placement,) = compose.placements("buf_1", n_devices, p_devices, pins, RULES)
-    with pytest.raises(GeometryError, match="mixed widths"):
-        compose.Section(RULES, TEMPLATE, placement, True)
+    wide = [j for j, column in enumerate(placement.columns) if column.p_width == 640]
+    narrow = [j for j, column in enumerate(placement.columns) if column.p_width == 420]
+    for loop in (True, False):
+        section = compose.Section(RULES, TEMPLATE, placement, loop)
+        levels = section.pc_levels_of(narrow[0])
+        assert levels == section.pc_levels_of(wide[0])
+        highest = compose.Section(RULES, TEMPLATE, uniform, loop)
+        assert max(section.levels[k] for k in levels) < max(highest.levels[k] for k in highest.pc_levels_of(0))
 
 
 def test_poly_contacts_keep_clear_of_both_rows():
@@ -253,8 +298,17 @@ def test_poly_contacts_keep_clear_of_both_rows():
     for loop in (True, False):
         section = compose.Section(RULES, TEMPLATE, placement, loop)
         cut = RULES["licon.1"]
-        low = section.levels[section.pc_levels[0]] - cut // 2
-        high = section.levels[section.pc_levels[-1]] + cut // 2
-        assert low - section.n_top >= RULES["licon.14"]
-        assert low - RULES["licon.15"] - section.n_top >= RULES["npc.4"]
-        assert section.p_bottom - high >= RULES["licon.9"] + RULES["psd.5a"]
+        levels = section.pc_levels_of(0)
+        low = section.levels[levels[0]] - cut // 2
+        high = section.levels[levels[-1]] + cut // 2
+        n_top = section.n_edge + 420
+        p_bottom = section.p_top - 420
+        assert low - n_top >= RULES["licon.14"]
+        assert low - RULES["licon.15"] - n_top >= RULES["npc.4"]
+        assert p_bottom - high >= RULES["licon.9"] + RULES["psd.5a"]
+
+
+def test_stepped_region_is_as_long_as_poly7_and_poly4():
+    pitch = compose.Pitch(RULES)
+    assert pitch.region(False, True, True) == pitch.region(False, False, True) == 325
+    assert pitch.region(False, True) == 270 and pitch.region(False, False) == 210

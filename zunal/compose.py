@@ -226,7 +226,7 @@ def _placement(sequence, terminals, gate_nets, pins, rules):
     geometry = Pitch(rules)
     width = geometry.margin * 2 + last * geometry.poly
     for r in range(last + 1):
-        width += geometry.region(r in (0, last), n_contact[r] or p_contact[r])
+        width += geometry.region(r in (0, last), n_contact[r] or p_contact[r], stepped(sequence, r))
     sites = math.ceil(width / SITE)
 
     # pin nets that span each point between the slots
@@ -252,12 +252,21 @@ class Pitch:
         self.poly = rules["poly.1a"]
         self.margin = rules["difftap.3"] // 2
 
-    def region(self, end, contact):
+    def region(self, end, contact, stepped=False):
         if end:
             return max(self.rules["licon.5c"] + self.cut + self.to_gate, self.rules["poly.7"])
-        if contact:
-            return 2 * self.to_gate + self.cut
-        return self.rules["poly.2"]
+        least = 2 * self.to_gate + self.cut if contact else self.rules["poly.2"]
+        if stepped:
+            # the step stands poly.7 from the wider gate and poly.4 from the narrower one
+            least = max(least, self.rules["poly.7"] + self.rules["poly.4"])
+        return least
+
+
+def stepped(columns, r):
+    if r == 0 or r == len(columns):
+        return False
+    left, right = columns[r - 1], columns[r]
+    return (left.n_width, left.p_width) != (right.n_width, right.p_width)
 
 
 # the cross-section of the cell
@@ -269,18 +278,14 @@ class Section:
         cut = rules["licon.1"]
         half = cut // 2
         self.cut = cut
+        self.columns = placement.columns
         self.n_width = max(c.n_width for c in placement.columns)
         self.p_width = max(c.p_width for c in placement.columns)
-        for column in placement.columns:
-            if (column.n_width, column.p_width) != (self.n_width, self.p_width):
-                raise ComposeError("a strip of mixed widths is not drawn by this composer yet")
 
         self.n_edge = rules["poly.2"] // 2 + rules["poly.8"]
-        self.n_top = self.n_edge + self.n_width
         self.loop_top = HEIGHT - rules["poly.2"] // 2
         self.loop_bottom = self.loop_top - rules["poly.1a"]
         self.p_top = self.loop_bottom - rules["poly.2"] - rules["poly.8"] if loop else HEIGHT - self.n_edge
-        self.p_bottom = self.p_top - self.p_width
 
         self.n_cuts = self._cuts(self.n_width)
         self.p_cuts = self._cuts(self.p_width)
@@ -296,30 +301,27 @@ class Section:
         vpwr_li = um(template["rails"]["li1"]["vpwr"]["bottom"])
         self.n_row = max(self.n_signal_cuts) + half
         self.p_row = min(self.p_signal_cuts) + half
+        rows = sorted({self.contact_row(row, r) for row in "np" for r in range(len(self.columns) + 1)})
         n_clear = max(self.n_rail_cuts) + cut + space + self.li_half
         p_clear = min(self.p_rail_cuts) - space - self.li_half
         self.top = vpwr_li - space - self.li_half
 
         # Poly contacts keep licon.14 from the n diffusion and npc.4 from the
         # gates below, and licon.9 from the implant around the p diffusion above.
-        grow = rules["licon.15"]
-        self.pc_low = max(self.n_top + rules["licon.14"], self.n_top + rules["npc.4"] + grow) + half
-        self.pc_high = min(self.p_bottom - rules["psd.5a"] - rules["licon.9"],
-                           self.p_bottom - rules["npc.4"] - grow) - half
+        self.pc_low, self.pc_high = self._pc_range(self.n_width, self.p_width)
         if self.pc_high < self.pc_low:
             raise ComposeError("the channel leaves no room for a poly contact")
 
         # li levels: the contact rows, the first tracks clear of the ties, the
         # extreme poly contact rows, then one track a pitch where room is left
         pitch = rules["li.1"] + space
-        wanted = [self.n_row, n_clear, p_clear, self.p_row] + ([self.top] if loop else [])
+        wanted = [self.n_row, n_clear, p_clear, self.p_row] + rows + ([self.top] if loop else [])
         wanted += [self.pc_low, self.pc_high] + list(range(n_clear + pitch, p_clear, pitch))
         levels = []
         for y in wanted:
             if all(abs(y - other) >= pitch // 4 for other in levels):
                 levels.append(y)
         self.levels = tuple(sorted(levels))
-        self.pc_levels = tuple(k for k, y in enumerate(self.levels) if self.pc_low <= y <= self.pc_high)
 
         m1_low = um(template["rails"]["met1"]["vgnd"]["top"]) + rules["met1.2"]
         m1_high = um(template["rails"]["met1"]["vpwr"]["bottom"]) - rules["met1.2"]
@@ -340,6 +342,39 @@ class Section:
     def _cuts(self, width):
         enclose = self.rules["licon.5a"]
         return max(1, (width - 2 * enclose + self.rules["licon.2"]) // (self.cut + self.rules["licon.2"]))
+
+    def width(self, row, j):
+        column = self.columns[j]
+        return column.n_width if row == "n" else column.p_width
+
+    # A region's contacts sit at the rail edge within its narrower part.
+    def region_cuts(self, row, r):
+        near = [j for j in (r - 1, r) if 0 <= j < len(self.columns)]
+        count = self._cuts(min(self.width(row, j) for j in near))
+        return (self.n_rail_cuts if row == "n" else self.p_rail_cuts)[:count]
+
+    def contact_row(self, row, r):
+        cuts = self.region_cuts(row, r)
+        return (max(cuts) if row == "n" else min(cuts)) + self.cut // 2
+
+    def band(self, row, width):
+        return (self.n_edge, self.n_edge + width) if row == "n" else (self.p_top - width, self.p_top)
+
+    # A poly contact on a column keeps clear of the widest diffusion within
+    # reach, which includes the wide part of a stepped region beside it.
+    def pc_levels_of(self, *columns):
+        near = [j for column in columns for j in (column - 1, column, column + 1) if 0 <= j < len(self.columns)]
+        low, high = self._pc_range(max(self.width("n", j) for j in near), max(self.width("p", j) for j in near))
+        return tuple(k for k, y in enumerate(self.levels) if low <= y <= high)
+
+    def _pc_range(self, n_width, p_width):
+        rules = self.rules
+        grow = rules["licon.15"]
+        n_top = self.n_edge + n_width
+        p_bottom = self.p_top - p_width
+        low = max(n_top + rules["licon.14"], n_top + rules["npc.4"] + grow) + self.cut // 2
+        high = min(p_bottom - rules["psd.5a"] - rules["licon.9"], p_bottom - rules["npc.4"] - grow) - self.cut // 2
+        return low, high
 
 
 # Spacing is euclidean in both of signoff's DRC decks, so a shape beside
@@ -386,7 +421,8 @@ class Model:
         pitch = Pitch(rules)
         self.gaps = []
         for r in range(len(columns) + 1):
-            least = pitch.poly // 2 + pitch.region(False, placement.n_contact[r] or placement.p_contact[r]) // 2
+            length = pitch.region(False, placement.n_contact[r] or placement.p_contact[r], stepped(columns, r))
+            least = -(-(pitch.poly + length) // (2 * GRID)) * GRID
             if r > 0:
                 self.gaps.append(least)
             if r < len(columns):
@@ -456,7 +492,7 @@ class Model:
                                       ("p", placement.p_nets[r], placement.p_contact[r])):
                 if not contact:
                     continue
-                cuts = self.cuts(row, net)
+                cuts = section.region_cuts(row, r)
                 for y in cuts:
                     fixed.append((net, Shape(DIFFC, s, -cut // 2, y, s, cut // 2, y + cut)))
                 if net in RAILS:
@@ -470,7 +506,7 @@ class Model:
                     pads.append((("pad", row, r), net, [
                         Shape(LI, s, -cut // 2 - enclose, min(cuts), s, cut // 2 + enclose, max(cuts) + cut),
                         Shape(LI, s, -cut // 2, min(cuts) - enclose, s, cut // 2, max(cuts) + cut + enclose)]))
-                    level = levels.index(section.n_row if row == "n" else section.p_row)
+                    level = levels.index(section.contact_row(row, r))
                     self.terminals.setdefault(net, []).append(("li", s, level))
         poly_half = rules["poly.1a"] // 2
         column_bottom = section.n_edge - rules["poly.8"]
@@ -536,7 +572,7 @@ class Model:
         side, end = rules["licon.8"], rules["licon.8a"]
         for j, column in enumerate(columns):
             s = self.column_slot(j)
-            for k in section.pc_levels:
+            for k in section.pc_levels_of(j):
                 y = levels[k]
                 for offset in OFFSETS:
                     for orient in ("h", "v"):
@@ -554,7 +590,7 @@ class Model:
                 continue
             net = columns[j].gate
             a, g, b = self.column_slot(j), self.region_slot(j + 1), self.column_slot(j + 1)
-            for k in section.pc_levels:
+            for k in section.pc_levels_of(j, j + 1):
                 y = levels[k]
                 bar = Shape(POLY, a, -poly_half, y - cut // 2 - end, b, poly_half, y + cut // 2 + end)
                 for orient in ("h", "v"):
@@ -614,12 +650,6 @@ class Model:
     def _rail(self, kind, rail):
         entry = self.template["rails"][kind][rail]
         return um(entry["bottom"]), um(entry["top"])
-
-    def cuts(self, row, net):
-        section = self.section
-        if row == "n":
-            return section.n_rail_cuts if net in RAILS else section.n_signal_cuts
-        return section.p_rail_cuts if net in RAILS else section.p_signal_cuts
 
     # pairs of shapes that break a spacing rule, as a static clash or as a least
     # distance between two slots
@@ -1189,27 +1219,37 @@ def draw(plan, rules, template):
     frame.implants(cell, template)
     frame.wells(cell, template)
 
-    # diffusion strips, gates and contacts
+    # Every device lines up on its strip's rail edge. A region between gates of
+    # two widths is drawn at the narrower width with the wide part poly.7 long
+    # beside the wider gate, which leaves one notched polygon.
     poly_half = rules["poly.1a"] // 2
     end = rules["licon.5c"] + section.cut // 2
+    extension = rules["poly.7"]
     last = len(columns)
-    for row, nets, contacts in (("n", placement.n_nets, placement.n_contact),
-                                ("p", placement.p_nets, placement.p_contact)):
+    for row, contacts in (("n", placement.n_contact), ("p", placement.p_contact)):
         diff, gate, contact = TYPES[row]
-        y0, y1 = ((section.n_edge, section.n_top) if row == "n" else (section.p_bottom, section.p_top))
         for r in range(last + 1):
             s = model.region_slot(r)
             left = x[s] - end if r == 0 else x[s - 1] + poly_half
             right = x[s] + end if r == last else x[s + 1] - poly_half
+            widths = [section.width(row, j) for j in (r - 1, r) if 0 <= j < last]
+            y0, y1 = section.band(row, min(widths))
             cell.add(diff, Rect(left, y0, right, y1))
+            if len(widths) == 2 and widths[0] != widths[1]:
+                y0, y1 = section.band(row, max(widths))
+                if widths[0] > widths[1]:
+                    cell.add(diff, Rect(left, y0, left + extension, y1))
+                else:
+                    cell.add(diff, Rect(right - extension, y0, right, y1))
         for j in range(last):
             s = model.column_slot(j)
+            y0, y1 = section.band(row, section.width(row, j))
             cell.add(gate, Rect(x[s] - poly_half, y0, x[s] + poly_half, y1))
         for r in range(last + 1):
             if not contacts[r]:
                 continue
             s = model.region_slot(r)
-            for y in model.cuts(row, nets[r]):
+            for y in section.region_cuts(row, r):
                 cell.add(contact, Rect(x[s] - section.cut // 2, y, x[s] + section.cut // 2, y + section.cut))
 
     # fixed li and poly, then the plan's own shapes, each net with its notches filled

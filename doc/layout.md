@@ -50,6 +50,12 @@ The least count of nets on met1 is found by trying no net on met1, then each int
 
 A plan is kept under a digest of the composer's source, the devices and pins of the CDL, the rules, the template, the order, the widest cell and the limits, in build/plans for one build and in cells/CELL/CELL.plan.json for the repository, which `make plans` writes from the last build. A layout whose inputs match a stored digest is drawn from that plan without solving, and any change to these inputs makes the composer solve again. A comment in the CDL or the order of its device lines is not part of the digest. A test checks that each committed plan is that of the current inputs.
 
+### Strips of mixed widths
+
+A strip may hold devices of several widths. Every device lines up on the strip's rail edge. A region between gates of two widths is drawn at the narrower width, with a wide part poly.7 long beside the wider gate, so the diffusion steps on the channel side as one notched polygon. The region is at least poly.7 plus poly.4 long, 0.325 um, and its contacts sit at the rail edge within the narrower part. Since the wide part reaches within 0.075 um of the narrow gate, the poly contact levels of a column are those that clear the widest device of the column and its two neighbours. The design review's fourth round measured the kit's own GDS, where 774 source and drain regions in 186 cells of sky130_fd_sc_hd join gates of different widths in this way, none shorter than 0.325 um.
+
+tests/cases/compose/step_1.cdl holds a p strip of 0.64, 0.42 and 0.64 um gates with one contacted and one open region between them. tests/test_compose.py draws it in the order A B C, compares its plan with tests/cases/compose/step_1.plan, and checks the step distances and the clearance of every poly contact from the wide parts. In that layout the contacted region is 0.43 um long and the open one 0.35 um, both stepping 0.25 um from the wider gate. `signoff run --only drc,lvs,lef` on a configuration that lists this cell alone passed it, and zunal/poly7.py measured 0.250 um at its steps.
+
 ### Compaction and writing
 
 Compaction takes each slot as far left as the plan's own shapes allow, from the least gaps and the clashes between the shapes that the plan holds, so every gap is as wide as its contents need. The shapes of every net are written, notches narrower than a layer's spacing inside one net are filled, and an npc band across the cell covers the poly contacts. Each pin is labelled at its access point and ZN at its n-row contact. The writers of zunal/gds.py and zunal/mag.py then write the cell.
@@ -58,7 +64,7 @@ Compaction takes each slot as far left as the plan's own shapes allow, from the 
 
 th23_1 and th34w2_1 are still drawn by the channel composer of zunal/channel.py. It places every contact at the rail edge of its strip under li that reaches 0.08 um past the cut on both sides, which sets a gate pitch of 0.50 um, and routes on five li levels with spare positions after the contacts of chosen regions.
 
-Neither composer draws more than one width across a row. A gate narrower than the diffusion regions beside it would leave its field poly against the diffusion edge (poly.4) and a notch under difftap.3, so the pfets that are widened for the delay limit, as doc/sizing.md describes, take the whole p row with them. The poly contacts sit in the channel below the p strip, so from 0.49 um the channel loses its top poly contact level, and from 0.59 um the rail contact beside a widened pfet takes a second cut, which pushes the li levels down onto the n row. The widest p row that the channel composer draws in either cell is 0.585 um.
+The channel composer draws one width across a row, so the pfets that are widened for the delay limit, as doc/sizing.md describes, take the whole p row with them. The poly contacts sit in the channel below the p strip, so from 0.49 um the channel loses its top poly contact level, and from 0.59 um the rail contact beside a widened pfet takes a second cut, which pushes the li levels down onto the n row. The widest p row that the channel composer draws in either cell is 0.585 um.
 
 The channel router lets a pin net take a met1 jumper, which the LEF covers with an obstruction, so a layout that routes in the channel can still leave a pin that OpenROAD cannot reach. The searches below kept only layouts that pass `make route`.
 
