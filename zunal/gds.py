@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import klayout.db as kdb
 
 from zunal import layout
 from zunal.geometry import GeometryError, boolean, merged
@@ -153,6 +154,23 @@ def library(cell):
     for (layer, texttype), text, x, y in texts(cell):
         top.add(gdstk.Label(text, (x / NM_PER_UM, y / NM_PER_UM), layer=layer, texttype=texttype))
     return result
+
+
+class ReadError(RuntimeError):
+    pass
+
+
+# a GDS file read back with KLayout, which must hold the one top cell named
+def read_layout(path, name):
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ReadError(f"cannot read {path}: {error}") from None
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [name]:
+        raise ReadError(f"{path} has top cells {tops}, not {name}")
+    return layout
 
 
 def write(cell, directory):

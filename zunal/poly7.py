@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zunal import rules
+from zunal import gds, rules
 from zunal.gds import GDS
 from zunal.rules import RuleError
 
@@ -32,15 +32,10 @@ def read(path, name):
     path = Path(path)
     if not path.is_file():
         raise Poly7Error(f"{path} does not exist")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Poly7Error(f"cannot read {path}: {error}") from None
-    tops = [cell.name for cell in layout.top_cells()]
-    if tops != [name]:
-        raise Poly7Error(f"{path} has top cells {tops}, not {name}")
-    return layout
+        return gds.read_layout(path, name)
+    except gds.ReadError as error:
+        raise Poly7Error(str(error)) from None
 
 
 def region(layout, name):

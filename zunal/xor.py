@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from zunal.gds import ReadError, read_layout
 from zunal.geometry import GeometryError, Rect, merged
 from zunal.mag import UNIT
 
@@ -173,15 +174,10 @@ def magic_gds(mag, work, home, magic=MAGIC, pdk_root=None, pdk=PDK, timeout=TIME
 
 
 def read_gds(path, name):
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise XorError(f"cannot read {path}: {error}") from None
-    tops = [cell.name for cell in layout.top_cells()]
-    if tops != [name]:
-        raise XorError(f"{path} has top cells {tops}, not {name}")
-    return layout
+        return read_layout(path, name)
+    except ReadError as error:
+        raise XorError(str(error)) from None
 
 
 def contents(layout, name):
