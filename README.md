@@ -64,7 +64,7 @@ $PDK_ROOT must name the folder that contains sky130A, and $FLOW_HOME the flow fo
 |---|---|
 | Magic | extraction, DRC, and the GDS that the XOR test compares |
 | Netgen | LVS |
-| KLayout | DRC and the XOR test |
+| KLayout | DRC, the XOR test and the poly.7 check |
 | ngspice | simulation of the extracted netlists |
 | Icarus Verilog | the Verilog model tests |
 | Yosys and OpenSTA | reading the Liberty files |
@@ -88,10 +88,11 @@ Every target that works on cells takes CELLS, for example `make layout CELLS=th2
 | verilog | writes build/verilog |
 | liberty | writes the Liberty fragments of CELLS and merges those of every library cell into build/lib/zunal__CORNER.lib for both corners |
 | xor | compares the GDS that Magic writes from each .mag with the gdstk GDS |
+| poly7 | measures the p diffusion's extension past every hvt pfet gate in the built GDS, which the DRC of `signoff run` does not check, failing below poly.7 |
 | route | places each cell in both row orientations between kit cells and routes it with OpenROAD, failing on any violation |
 | test | runs pytest over every drawn cell |
 | signoff | runs `signoff run signoff/zunal.toml` |
-| check | library, xor, route, test and signoff over every cell whatever CELLS says, failing when any of them fails |
+| check | library, xor, poly7, route, test and signoff over every cell whatever CELLS says, failing when any of them fails |
 | views | copies the built LEF, Verilog and Liberty into lef/, verilog/ and lib/ |
 | clean | removes build/ |
 
