@@ -72,13 +72,13 @@ The figures are from `.venv/bin/python -m pytest -s tests/test_delay.py` at comm
 
 ## Results
 
-The figures are from `signoff run signoff/zunal.toml` at commit cd3cf26, with th23_1 and th34w2_1 sized as doc/sizing.md describes. Each entry gives the slowest arc of the edge.
+The figures are from `signoff run signoff/zunal.toml` in the run of `.ci/run` at commit 79af2c9 that doc/budget.md describes, with th23_1 and th34w2_1 sized as doc/sizing.md describes. Each entry gives the slowest arc of the edge.
 
 | cell | rise tt (ns) | fall tt (ns) | rise ss (ns) | fall ss (ns) | limit at ss |
 |---|---|---|---|---|---|
-| th22_1 | 0.2703 rise_b_a1 | 0.2876 fall_b | 0.4460 rise_b_a1 | 0.4914 fall_b | met |
+| th22_1 | 0.2731 rise_b_a1 | 0.2911 fall_b | 0.4510 rise_b_a1 | 0.4979 fall_b | met |
 | th23_1 | 0.3036 rise_a_b0c1 | 0.6303 fall_c | 0.5000 rise_a_b0c1 | 1.030 fall_c | missed |
-| th22n_1 | 0.4775 rise_b_a1rst0 | 0.2933 fall_b | 0.8061 rise_b_a1rst0 | 0.5007 fall_b | met |
+| th22n_1 | 0.4827 rise_b_a1rst0 | 0.2975 fall_b | 0.8155 rise_b_a1rst0 | 0.5087 fall_b | met |
 | th34w2_1 | 0.4251 rise_c_a0b1d1 | 0.6474 fall_a | 0.7432 rise_c_a0b1d1 | 1.065 fall_a | missed |
 
 Every cell meets 1.0 ns at tt_025C_1v80. At ss_100C_1v60 th23_1 and th34w2_1 miss it on the reset through their input-gated pfets in series, and stand on the pending list. Before they were sized, with every device at 0.42 um and th34w2_1 in its former form with a reset path of five pfets, the same bench gave these figures in `signoff run signoff/zunal.toml --only spec` on the working tree of commit c44b225.
@@ -88,4 +88,4 @@ Every cell meets 1.0 ns at tt_025C_1v80. At ss_100C_1v60 th23_1 and th34w2_1 mis
 | th23_1 | 0.3217 rise_c_a1b0 | 0.7534 fall_c | 0.5414 rise_c_a1b0 | 1.354 fall_c |
 | th34w2_1 | 0.5027 rise_b_a0c1d1 | 0.7908 fall_c | 0.9008 rise_b_a0c1d1 | 1.449 fall_c |
 
-The fastest arcs are those of th22n_1 in which RST rises, at 0.074 ns at tt and 0.111 ns at ss, since RST gates devices of the output stage directly.
+The fastest arcs are those of th22n_1 in which RST rises, at 0.074 ns at tt and 0.112 ns at ss, since RST gates devices of the output stage directly.

@@ -68,13 +68,13 @@ The static form exits with an error, and so gives no figure, when a SIGNOFF vari
 
 ## Results
 
-The figures are from `signoff run signoff/zunal.toml` at commit cd3cf26, with th23_1 and th34w2_1 sized as doc/sizing.md describes. In the transient form each figure is the largest movement of Z. In the static form Z stays within 1.3e-6% of VDD of its stored rail and ZN within 0.5 mV of its own, and the table gives each cell's dz_pct and the largest distance of ZN from its stored rail.
+The figures are from `signoff run signoff/zunal.toml` in the run of `.ci/run` at commit 79af2c9 that doc/budget.md describes, with th23_1 and th34w2_1 sized as doc/sizing.md describes. In the transient form each figure is the largest movement of Z. In the static form Z stays within 1.3e-6% of VDD of its stored rail and ZN within 0.5 mV of its own, and the table gives each cell's dz_pct and the largest distance of ZN from its stored rail.
 
 | cell | transient, tt_025C_1v80 (%) | transient, ss_100C_1v60 (%) | static Z, tt (%) | static Z, ss (%) | static ZN, tt (mV) | static ZN, ss (mV) |
 |---|---|---|---|---|---|---|
-| th22_1 | 0.0154 | 0.0315 | 5.17e-7 | 8.83e-7 | 0.209 | 0.313 |
+| th22_1 | 0.0157 | 0.0320 | 5.17e-7 | 9.16e-7 | 0.209 | 0.313 |
 | th23_1 | 0.0185 | 0.0342 | 4.11e-7 | 8.96e-7 | 0.262 | 0.362 |
-| th22n_1 | 0.0142 | 0.0312 | 3.91e-7 | 1.21e-6 | 0.209 | 0.313 |
+| th22n_1 | 0.0148 | 0.0323 | 3.91e-7 | 1.23e-6 | 0.209 | 0.313 |
 | th34w2_1 | 0.0208 | 0.0387 | 4.11e-7 | 8.97e-7 | 0.299 | 0.412 |
 
 The fault th23_hold_removed removes the four devices of th23_1 that Z gates, from its CDL and its layout, and must fail hold_th23_1. In the same run its copy failed the row with 88.9% at tt_025C_1v80 and 48.7% at ss_100C_1v60. The movement of each hold is below.
