@@ -1,6 +1,8 @@
 import argparse
 import json
+import math
 import os
+import random
 import re
 import sys
 import time
@@ -25,6 +27,10 @@ SLOW = "ss_100C_1v60"
 RAIL_SHARE = 0.1
 DELAY_LIMIT_NS = 1.0
 DATA_PINS = ("A", "B", "C", "D")
+
+# The energy deck runs every pattern REPEATS times in an order shuffled with this seed.
+SEED = 1
+REPEATS = 20
 
 # 0.42 um is the least width that the combined models bin at L = 0.15 um for either device.
 STACK_P = (0.42, 0.46, 0.55, 0.64, 0.74, 0.84)
@@ -64,7 +70,7 @@ def candidates():
 @dataclass
 class Measurement:
     vdd: float
-    patterns: list
+    cycles: list
     vpwr_charge: list
     input_charge: list
     switching: list = field(default_factory=list)
@@ -74,13 +80,21 @@ class Measurement:
         return (self.vpwr_charge[index] + self.input_charge[index]) * self.vdd
 
     def mean_energy(self):
-        return sum(self.energy(index) for index in range(len(self.patterns))) / len(self.patterns)
+        return sum(self.energy(index) for index in range(len(self.cycles))) / len(self.cycles)
+
+    def energy_error(self):
+        count = len(self.cycles)
+        if count < 2:
+            raise SizingError(f"a standard error needs two cycles or more, not {count}")
+        mean = self.mean_energy()
+        variance = sum((self.energy(index) - mean) ** 2 for index in range(count)) / (count - 1)
+        return math.sqrt(variance / count)
 
     def mean_vpwr_energy(self):
-        return sum(self.vpwr_charge) * self.vdd / len(self.patterns)
+        return sum(self.vpwr_charge) * self.vdd / len(self.cycles)
 
     def mean_input_energy(self):
-        return sum(self.input_charge) * self.vdd / len(self.patterns)
+        return sum(self.input_charge) * self.vdd / len(self.cycles)
 
 
 @dataclass(frozen=True)
@@ -93,6 +107,25 @@ class Netlist:
 def patterns(inputs):
     return [tuple(pin for pin, bit in zip(inputs, bits) if bit)
             for bits in product((0, 1), repeat=len(inputs))]
+
+
+def sequence(inputs, seed=SEED):
+    order = patterns(inputs) * REPEATS
+    random.Random(seed).shuffle(order)
+    return order
+
+
+# a DATA wavefront that raises the pattern's inputs in pin order, then a NULL
+# wavefront that lowers them, each in a window of fixed length
+def cycle(line, inputs, pattern):
+    start = line.now
+    rises = line.go(dict.fromkeys(inputs, 0) | dict.fromkeys(pattern, 1))
+    line.now = start + SLOT_NS * len(inputs) + SETTLE_NS
+    data_end = line.now
+    falls = line.go(dict.fromkeys(inputs, 0))
+    line.now = data_end + SLOT_NS * len(inputs) + SETTLE_NS
+    return {"pattern": pattern, "start": start, "data_end": data_end, "end": line.now,
+            "rises": rises, "falls": falls}
 
 
 def from_schematic(schematic):
@@ -189,31 +222,24 @@ def header(corner_data, folder):
     return path
 
 
-def deck(netlist, inputs, corner_data, holds=(), load=LOAD_F, fixture=()):
+def deck(netlist, inputs, corner_data, holds=(), load=LOAD_F, fixture=(), order=None):
     vdd = corner_data.vdd
     z = OUTPUT_PIN.lower()
     line = Timeline(inputs)
     measures = []
-    plan = {"patterns": [], "holds": []}
+    plan = {"cycles": [], "holds": []}
 
-    # energy patterns
-    for pattern in patterns(inputs):
-        index = len(plan["patterns"])
-        start = line.now
-        rises = line.go(dict.fromkeys(inputs, 0) | dict.fromkeys(pattern, 1))
-        line.now = start + SLOT_NS * len(inputs) + SETTLE_NS
-        data_end = line.now
-        falls = line.go(dict.fromkeys(inputs, 0))
-        line.now = data_end + SLOT_NS * len(inputs) + SETTLE_NS
-        end = line.now
-
-        measures.append(f"meas tran qvpwr{index} integ i(vpwr) from={start:.4f}n to={end:.4f}n")
+    # energy cycles
+    for index, pattern in enumerate(sequence(inputs) if order is None else order):
+        window = cycle(line, inputs, pattern)
+        measures.append(f"meas tran qvpwr{index} integ i(vpwr) "
+                        f"from={window['start']:.4f}n to={window['end']:.4f}n")
         for pin in pattern:
             measures.append(f"meas tran q{pin.lower()}{index} integ i(v{pin.lower()}) "
-                            f"from={rises[pin]:.4f}n to={falls[pin]:.4f}n")
-        measures.append(f"meas tran zdata{index} find v({z}) at={data_end - 0.01:.4f}n")
-        measures.append(f"meas tran znull{index} find v({z}) at={end - 0.01:.4f}n")
-        plan["patterns"].append(pattern)
+                            f"from={window['rises'][pin]:.4f}n to={window['falls'][pin]:.4f}n")
+        measures.append(f"meas tran zdata{index} find v({z}) at={window['data_end'] - 0.01:.4f}n")
+        measures.append(f"meas tran znull{index} find v({z}) at={window['end'] - 0.01:.4f}n")
+        plan["cycles"].append(window)
 
     # holds against a disturbance current on ZN
     current, hold_measures, plan["holds"] = disturb(line, holds, z)
@@ -237,19 +263,18 @@ def deck(netlist, inputs, corner_data, holds=(), load=LOAD_F, fixture=()):
     return "\n".join(text) + "\n", plan
 
 
-def measure(netlist, inputs, corner_data, folder, holds=(), load=LOAD_F, fixture=()):
-    text, plan = deck(netlist, inputs, corner_data, holds, load, fixture)
+def measure_names(plan):
     names = []
-    for index, pattern in enumerate(plan["patterns"]):
+    for index, window in enumerate(plan["cycles"]):
         names += [f"qvpwr{index}", f"zdata{index}", f"znull{index}"]
-        names += [f"q{pin.lower()}{index}" for pin in pattern]
-    names += hold_names(plan["holds"])
-    output = run_ngspice(folder, text)
-    values = parse_measures(output, names)
+        names += [f"q{pin.lower()}{index}" for pin in window["pattern"]]
+    return names + hold_names(plan["holds"])
 
-    # ngspice gives a source's current into its positive node, so delivered charge is negated
-    result = Measurement(corner_data.vdd, plan["patterns"], [], [])
-    for index, pattern in enumerate(plan["patterns"]):
+
+# ngspice gives a source's current into its positive node, so delivered charge is negated
+def reading(plan, values, vdd):
+    result = Measurement(vdd, [window["pattern"] for window in plan["cycles"]], [], [])
+    for index, pattern in enumerate(result.cycles):
         result.vpwr_charge.append(-values[f"qvpwr{index}"])
         result.input_charge.append(-sum(values[f"q{pin.lower()}{index}"] for pin in pattern))
         result.switching.append((values[f"zdata{index}"], values[f"znull{index}"]))
@@ -257,17 +282,27 @@ def measure(netlist, inputs, corner_data, folder, holds=(), load=LOAD_F, fixture
     return result
 
 
+def measure(netlist, inputs, corner_data, folder, holds=(), load=LOAD_F, fixture=(), order=None):
+    text, plan = deck(netlist, inputs, corner_data, holds, load, fixture, order)
+    output = run_ngspice(folder, text)
+    try:
+        values = parse_measures(output, measure_names(plan))
+    except ValueError as error:
+        raise SizingError(f"cannot read a measurement in {folder}: {error}") from None
+    return reading(plan, values, corner_data.vdd)
+
+
 def switching_problems(cell, measurement):
     target = gate(cell)
     vdd = measurement.vdd
     problems = []
-    for pins, (z_data, z_null) in zip(measurement.patterns, measurement.switching):
+    for index, (pins, (z_data, z_null)) in enumerate(zip(measurement.cycles, measurement.switching)):
         expected = next_state(target, dict.fromkeys(target.inputs, 0) | dict.fromkeys(pins, 1), 0)
-        name = "".join(pins) or "none"
+        name = f"cycle {index} pattern {''.join(pins) or 'none'}"
         if abs(z_data - vdd * expected) >= RAIL_SHARE * vdd:
-            problems.append(f"pattern {name}: Z at {z_data:.3f} V after DATA, expected {expected}")
+            problems.append(f"{name}: Z at {z_data:.3f} V after DATA, expected {expected}")
         if abs(z_null) >= RAIL_SHARE * vdd:
-            problems.append(f"pattern {name}: Z at {z_null:.3f} V after NULL")
+            problems.append(f"{name}: Z at {z_null:.3f} V after NULL")
     return problems
 
 
@@ -297,13 +332,14 @@ def _nanoseconds(value):
 
 
 def table(verdicts):
-    lines = [f"{'candidate':<13} {'E fJ':>7} {'VPWR fJ':>8} {'inputs fJ':>9} {'rise ns':>8} "
+    lines = [f"{'candidate':<13} {'E fJ':>7} {'SE fJ':>6} {'VPWR fJ':>8} {'inputs fJ':>9} {'rise ns':>8} "
              f"{'fall ns':>8} {'ss rise':>8} {'ss fall':>8} {'ss hold mV':>10}  verdict"]
     for verdict in verdicts:
         delays = [_nanoseconds(verdict["delay"][corner_name][f"{edge}_ns"])
                   for corner_name in (TYPICAL, SLOW) for edge in ("rise", "fall")]
         lines.append(f"{verdict['candidate']['name']:<13} {verdict['energy'] * 1e15:7.2f} "
-                     f"{verdict['vpwr_energy'] * 1e15:8.2f} {verdict['input_energy'] * 1e15:9.2f} "
+                     f"{verdict['energy_error'] * 1e15:6.2f} {verdict['vpwr_energy'] * 1e15:8.2f} "
+                     f"{verdict['input_energy'] * 1e15:9.2f} "
                      f"{' '.join(delays)} {verdict['hold_move'][SLOW] * 1e3:10.2f}  "
                      f"{'; '.join(verdict['problems']) or 'pass'}")
     return lines
@@ -365,6 +401,7 @@ def study(cell, netlist_path, out_dir, workers, chosen=None):
         verdicts.append({
             "candidate": asdict(candidate),
             "energy": typical.mean_energy(),
+            "energy_error": typical.energy_error(),
             "vpwr_energy": typical.mean_vpwr_energy(),
             "input_energy": typical.mean_input_energy(),
             "delay": {TYPICAL: typical_delay, SLOW: slow_delay},
@@ -400,13 +437,14 @@ def main(argv=None):
             print(f"benches.sizing: {cell}: {error}", file=sys.stderr)
             return 1
         elapsed = time.monotonic() - began
-        print(f"{cell}: {runs} ngspice runs in {elapsed:.0f} s on {netlist}")
+        print(f"{cell}: {runs} ngspice runs in {elapsed:.0f} s on {netlist}, "
+              f"{len(sequence(gate(cell).data_inputs))} energy cycles from seed {SEED}")
         for line in table(verdicts):
             print(f"  {line}")
         print(f"  chosen {chosen or 'none, no candidate meets every limit'}; drawn {drawn}, "
               f"{'chosen' if meets else 'the fastest'} of the row widths that the composers draw")
-        report[cell] = {"netlist": str(netlist), "verdicts": verdicts, "chosen": chosen, "drawn": drawn,
-                        "drawn_meets": meets}
+        report[cell] = {"netlist": str(netlist), "seed": SEED, "cycles": len(sequence(gate(cell).data_inputs)),
+                        "verdicts": verdicts, "chosen": chosen, "drawn": drawn, "drawn_meets": meets}
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "results.json").write_text(json.dumps(report, indent=2) + "\n")

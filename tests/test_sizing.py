@@ -1,14 +1,16 @@
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from benches import sizing
-from benches.common import BenchError
+from benches.common import RAILS, BenchError, Timeline, control
 from benches.sizing import Measurement, SizingError
-from zunal.gates import GATES, read_cdl
+from zunal.gates import GATES, INTERNAL_NODE, OUTPUT_PIN, read_cdl
 from zunal.liberty import corner
 
 ROOT = Path(__file__).resolve().parents[1]
+TH22_CDL = ROOT / "cells" / "th22_1" / "th22_1.cdl"
 VDD = 1.8
 LOAD_FF = 20
 INPUT_CAP_FF = 20
@@ -21,54 +23,155 @@ MP1 Z A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 """
 
 
-@pytest.fixture(scope="module")
-def inverter_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("inverter")
-    path = folder / "inv.cdl"
+def inverter_measure(folder):
+    path = Path(folder) / "inv.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(INVERTER)
     # B drives only a capacitor outside the cell, so its charge is known exactly
     return sizing.measure(sizing.from_schematic(read_cdl(path)), ("A", "B"), corner("tt_025C_1v80"),
-                          folder / "run", load=LOAD_FF * 1e-15, fixture=[f"cb b 0 {INPUT_CAP_FF}f"])
+                          Path(folder) / "run", load=LOAD_FF * 1e-15, fixture=[f"cb b 0 {INPUT_CAP_FF}f"])
+
+
+@pytest.fixture(scope="module")
+def inverter_run(tmp_path_factory):
+    return inverter_measure(tmp_path_factory.mktemp("inverter"))
 
 
 def femto(values):
     return [value * 1e15 for value in values]
 
 
-def test_patterns_in_pin_order(inverter_run):
-    assert inverter_run.patterns == [(), ("B",), ("A",), ("A", "B")]
+def of_pattern(run, values, pattern):
+    return [value for cycle, value in zip(run.cycles, values) if cycle == pattern]
+
+
+def test_patterns_in_pin_order():
+    assert sizing.patterns(("A", "B")) == [(), ("B",), ("A",), ("A", "B")]
+
+
+def test_sequence_is_uniform_and_shuffled():
+    order = sizing.sequence(("A", "B", "C"))
+    assert Counter(order) == dict.fromkeys(sizing.patterns(("A", "B", "C")), sizing.REPEATS)
+    assert sizing.REPEATS >= 20
+    assert order != sorted(order, key=sizing.patterns(("A", "B", "C")).index)
+
+
+def test_the_run_follows_the_sequence(inverter_run):
+    assert inverter_run.cycles == sizing.sequence(("A", "B"))
+    assert len(inverter_run.vpwr_charge) == len(inverter_run.input_charge) == 4 * sizing.REPEATS
 
 
 def test_input_charge_is_cv_on_rising_ramps(inverter_run):
-    charge = femto(inverter_run.input_charge)
-    assert charge[1] == pytest.approx(INPUT_CAP_FF * VDD, rel=0.01, abs=0)
-    assert femto(inverter_run.vpwr_charge)[1] == pytest.approx(0, abs=0.05)
+    for charge in femto(of_pattern(inverter_run, inverter_run.input_charge, ("B",))):
+        assert charge == pytest.approx(INPUT_CAP_FF * VDD, rel=0.01, abs=0)
+    for charge in femto(of_pattern(inverter_run, inverter_run.vpwr_charge, ("B",))):
+        assert charge == pytest.approx(0, abs=0.05)
 
 
 def test_vpwr_charge_of_an_inverter_is_cv(inverter_run):
-    charge = femto(inverter_run.vpwr_charge)
-    assert charge[2] == pytest.approx(LOAD_FF * VDD, rel=0.05, abs=0)
-    assert charge[0] == pytest.approx(0, abs=0.05)
+    for charge in femto(of_pattern(inverter_run, inverter_run.vpwr_charge, ("A",))):
+        assert charge == pytest.approx(LOAD_FF * VDD, rel=0.05, abs=0)
+    for charge in femto(of_pattern(inverter_run, inverter_run.vpwr_charge, ())):
+        assert charge == pytest.approx(0, abs=0.05)
 
 
-def test_energy_is_the_mean_over_every_pattern(inverter_run):
-    input_a = femto(inverter_run.input_charge)[2]
+def test_energy_is_the_mean_over_every_cycle(inverter_run):
+    charges = femto(of_pattern(inverter_run, inverter_run.input_charge, ("A",)))
+    input_a = sum(charges) / len(charges)
     assert 0.5 < input_a < 5
     hand = (2 * LOAD_FF * VDD + 2 * INPUT_CAP_FF * VDD + 2 * input_a) * VDD / 4
     assert inverter_run.mean_energy() * 1e15 == pytest.approx(hand, rel=0.03, abs=0)
-    assert inverter_run.energy(1) * 1e15 == pytest.approx(INPUT_CAP_FF * VDD * VDD, rel=0.01, abs=0)
+    first_b = inverter_run.cycles.index(("B",))
+    assert inverter_run.energy(first_b) * 1e15 == pytest.approx(INPUT_CAP_FF * VDD * VDD, rel=0.01, abs=0)
+
+
+# the seed
+
+def test_the_seed_repeats_the_figure_exactly(inverter_run, tmp_path):
+    again = inverter_measure(tmp_path)
+    assert again.cycles == inverter_run.cycles
+    assert (again.mean_energy(), again.energy_error()) == (inverter_run.mean_energy(), inverter_run.energy_error())
+
+
+def test_another_seed_gives_another_sequence():
+    inputs = ("A", "B")
+    assert sizing.sequence(inputs, sizing.SEED) == sizing.sequence(inputs)
+    other = sizing.sequence(inputs, sizing.SEED + 1)
+    assert other != sizing.sequence(inputs)
+    assert Counter(other) == Counter(sizing.sequence(inputs))
+
+
+# the standard error over cycles
+
+def charged(energies_fj):
+    return Measurement(1.0, [("A",)] * len(energies_fj), [value * 0.25e-15 for value in energies_fj],
+                       [value * 0.75e-15 for value in energies_fj])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_standard_error_by_hand(order):
+    # mean 4, squared deviations 9 4 0 25, sample variance 38/3 over 4 cycles
+    result = charged([1, 2, 4, 9][::order])
+    assert result.mean_energy() * 1e15 == pytest.approx(4, rel=1e-12)
+    assert result.energy_error() * 1e15 == pytest.approx((38 / 3 / 4) ** 0.5, rel=1e-12)
+
+
+def test_standard_error_of_equal_cycles_is_zero():
+    assert charged([3, 3]).energy_error() == 0
+
+
+@pytest.mark.parametrize("energies", [[], [5]])
+def test_standard_error_needs_two_cycles(energies):
+    with pytest.raises(SizingError, match="two cycles"):
+        charged(energies).energy_error()
+
+
+# missing or garbled measurements of the sequence
+
+SHORT = [("A",), ("B",), ("A", "B"), ()] * 3
+
+
+def canned(replace=None, drop=None):
+    _, plan = sizing.deck(sizing.from_schematic(read_cdl(TH22_CDL)), ("A", "B"), corner("tt_025C_1v80"), order=SHORT)
+    lines = []
+    for name in sizing.measure_names(plan):
+        if name != drop:
+            lines.append(replace if replace and replace.split()[0] == name else f"{name} = 1.000000e-15")
+    return "\n".join(lines) + "\n"
+
+
+def measure_canned(monkeypatch, folder, output):
+    monkeypatch.setattr(sizing, "run_ngspice", lambda run_folder, text: output)
+    return sizing.measure(sizing.from_schematic(read_cdl(TH22_CDL)), ("A", "B"), corner("tt_025C_1v80"), folder,
+                          order=SHORT)
+
+
+def test_canned_sequence_measurements_are_read(tmp_path, monkeypatch):
+    result = measure_canned(monkeypatch, tmp_path, canned())
+    assert result.cycles == SHORT
+    assert result.input_charge[2] == pytest.approx(-2e-15)
+
+
+@pytest.mark.parametrize("replace, drop, message", [
+    (None, "qvpwr7", "qvpwr7"), (None, "zdata9", "zdata9"), (None, "qb10", "qb10"),
+    ("qvpwr7 = failed", None, "qvpwr7"), ("znull3 = nan", None, "znull3"), ("zdata2 = 1.7e-1x", None, "zdata2"),
+    ("qa4 = 1.2.3e-15", None, "cannot read a measurement"),
+])
+def test_missing_or_garbled_sequence_measurement_fails(tmp_path, monkeypatch, replace, drop, message):
+    with pytest.raises(BenchError, match=message):
+        measure_canned(monkeypatch, tmp_path, canned(replace, drop))
 
 
 def test_missing_hold_device_is_caught(tmp_path):
-    source = ROOT / "cells" / "th22_1" / "th22_1.cdl"
     path = tmp_path / "th22_1.cdl"
     # drop both nfets gated by Z, which leaves A B as the only pull-down
-    path.write_text("".join(line for line in source.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in TH22_CDL.read_text().splitlines(keepends=True)
                             if not line.startswith(("MN2 ", "MN6 "))))
     target = GATES["th22_1"]
     holds = [(values, stored) for stored in (0, 1) for values in sizing.hold_states(target)]
+    # one cycle a pattern keeps the run short, since the holds are what this test judges
     result = sizing.measure(sizing.from_schematic(read_cdl(path)), target.inputs, corner("ss_100C_1v60"),
-                            tmp_path / "run", holds)
+                            tmp_path / "run", holds, order=sizing.patterns(target.inputs))
     problems = sizing.hold_problems(result)
     assert len(problems) == 2
     assert all("from 1" in problem for problem in problems)
@@ -250,12 +353,12 @@ def test_fastest_without_a_candidate_fails():
 
 def test_table_gives_both_corners():
     row = timed("p0.42_n0.42", 14e-15, 1.2)
-    row.update(vpwr_energy=8e-15, input_energy=6e-15, hold_move={sizing.SLOW: 0.7e-3},
+    row.update(energy_error=0.5e-15, vpwr_energy=8e-15, input_energy=6e-15, hold_move={sizing.SLOW: 0.7e-3},
                delay={sizing.TYPICAL: {"rise_ns": 0.18, "fall_ns": 0.22},
                       sizing.SLOW: {"rise_ns": 0.35, "fall_ns": 1.2, "delay_ns": 1.2}})
     line = sizing.table([row])[1]
-    assert line.split()[:9] == ["p0.42_n0.42", "14.00", "8.00", "6.00", "0.180", "0.220", "0.350", "1.200",
-                                "0.70"]
+    assert line.split()[:10] == ["p0.42_n0.42", "14.00", "0.50", "8.00", "6.00", "0.180", "0.220", "0.350",
+                                 "1.200", "0.70"]
 
 
 def test_row_candidate_widens_every_pfet():
@@ -291,3 +394,74 @@ def test_row_candidate_without_input_gated_pfets_fails():
     text = EXTRACTED.replace("X0 pa A", "X0 pa Z")
     with pytest.raises(SizingError, match="lacks"):
         sizing.widened(text, sizing.Candidate("trial", 0.585, 0.42, row=True))
+
+
+# cycles of the sequence again on their own, from the node voltages that the
+# sequence left at their start, in one deck with one copy of the cell a cycle
+
+def state_nodes(schematic, instance, suffix=""):
+    inside = sorted(schematic.nets() - set(schematic.ports) - {INTERNAL_NODE})
+    return [f"{OUTPUT_PIN.lower()}{suffix}", f"{INTERNAL_NODE.lower()}{suffix}"] + \
+        [f"{instance}.{net.lower()}" for net in inside]
+
+
+@pytest.fixture(scope="module")
+def th22_sequence(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("th22_sequence")
+    schematic = read_cdl(TH22_CDL)
+    netlist = sizing.from_schematic(schematic)
+    inputs = GATES["th22_1"].data_inputs
+    tt = corner("tt_025C_1v80")
+    text, plan = sizing.deck(netlist, inputs, tt)
+    nodes = state_nodes(schematic, "xcell")
+    snapshots = [f"meas tran s{index}_{number} find v({node}) at={window['start']:.4f}n"
+                 for index, window in enumerate(plan["cycles"]) for number, node in enumerate(nodes)]
+    text = text.replace("\nquit\n", "\n" + "\n".join(snapshots) + "\nquit\n")
+    values = sizing.parse_measures(sizing.run_ngspice(folder / "sequence", text),
+                                   sizing.measure_names(plan) + [line.split()[2] for line in snapshots])
+    starts = [[values[f"s{index}_{number}"] for number in range(len(nodes))] for index in range(len(plan["cycles"]))]
+    return schematic, netlist, plan, sizing.reading(plan, values, tt.vdd), starts, folder
+
+
+def alone(schematic, netlist, plan, starts, chosen, folder):
+    tt = corner("tt_025C_1v80")
+    inputs = GATES["th22_1"].data_inputs
+    text = ["* th22_1 cycles alone", *sizing.models(tt), netlist.text, "vgnd vgnd 0 0"]
+    measures = []
+    for index in chosen:
+        pattern = plan["cycles"][index]["pattern"]
+        line = Timeline(inputs)
+        own = sizing.cycle(line, inputs, pattern)
+        rails = dict(RAILS, VPWR=f"vpwr{index}", VPB=f"vpwr{index}")
+        nodes = " ".join(rails.get(port.upper(), f"{port.lower()}{index}") for port in netlist.ports)
+        text += [f"xcell{index} {nodes} {netlist.name}",
+                 f"vpwr{index} vpwr{index} 0 {tt.vdd:g}",
+                 f"cload{index} z{index} 0 {sizing.LOAD_F:g}",
+                 *(f"v{pin.lower()}{index} {pin.lower()}{index} 0 pwl({line.pwl(pin, tt.vdd)})" for pin in inputs)]
+        names = state_nodes(schematic, f"xcell{index}", str(index))
+        text.append(".ic " + " ".join(f"v({name})={value:.6g}" for name, value in zip(names, starts[index])))
+        measures.append(f"meas tran qvpwr{index} integ i(vpwr{index}) from={own['start']:.4f}n to={own['end']:.4f}n")
+        measures += [f"meas tran q{pin.lower()}{index} integ i(v{pin.lower()}{index}) "
+                     f"from={own['rises'][pin]:.4f}n to={own['falls'][pin]:.4f}n" for pin in pattern]
+    text += control(line, measures)
+    names = [entry.split()[2] for entry in measures]
+    values = sizing.parse_measures(sizing.run_ngspice(folder / "alone", "\n".join(text) + "\n"), names)
+    energies = []
+    for index in chosen:
+        input_charge = sum(values[f"q{pin.lower()}{index}"] for pin in plan["cycles"][index]["pattern"])
+        energies.append(-(values[f"qvpwr{index}"] + input_charge) * tt.vdd)
+    return energies
+
+
+# the second and third cycle of each pattern, which start from charge that earlier cycles left
+def test_th22_sequence_matches_its_cycles_run_alone(th22_sequence):
+    schematic, netlist, plan, result, starts, folder = th22_sequence
+    chosen = [index for pattern in sizing.patterns(GATES["th22_1"].data_inputs)
+              for index in [number for number, cycle in enumerate(result.cycles) if cycle == pattern][1:3]]
+    assert len(chosen) == 8
+    inside = list(zip(*(starts[index][2:] for index in chosen)))
+    assert max(max(node) - min(node) for node in inside) > 0.5
+
+    energies = alone(schematic, netlist, plan, starts, chosen, folder)
+    in_sequence = [result.energy(index) for index in chosen]
+    assert sum(energies) / len(energies) == pytest.approx(sum(in_sequence) / len(in_sequence), rel=0.01, abs=0)
