@@ -142,4 +142,8 @@ The architecture was reviewed before it was built and twice more as it grew. The
      - low
      - Bounds on the sized, stepped strips with the rule table's values, and licon.11a at 0.050 um.
      - zunal/compose.py ranks placements by their exact width with a stepped region at least poly.7 plus poly.4 long, and rules/sky130.toml holds licon.11a. tests/test_compose.py checks the stepped region length. Covered.
-
+   * - R27
+     - An internal stack node keeps its charge from one cycle to the next, so th34w2_1's energy per cycle is 31.2 fJ from VPWR with every pattern once in binary order, 34.0 fJ with one deck a pattern, and 33.2 to 33.4 fJ over 320 random cycles.
+     - medium
+     - The energy deck runs a seeded random sequence with at least 20 cycles for each pattern and reports the standard error, and the sizing study adopts it.
+     - benches/sizing.py runs 20 cycles of every pattern in an order shuffled with a fixed seed, in one transient, and reports the mean with its standard error (doc/sizing.md). tests/test_sizing.py compares th22_1's mean with a second simulation of eight cycles started from the node voltages that the sequence left, within 1%, and shows that the seed repeats the sequence. The rerun changed no sizing choice. Covered for the sizing study; the energy bench of work order 5 is not built yet.

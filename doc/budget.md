@@ -19,7 +19,7 @@ CI must end within 60 minutes on a machine of two cores. The figures below are t
 
 The routing test runs the library cells in `make route` alone, from the built LEF views. pytest runs the blocked and unblocked cases of the test and a kit cell, but not the library cells again. pytest is over its budget by about 150 s. The composer's tests solve the small cases of tests/cases/compose from scratch, and the hold, delay and sizing tests run ngspice.
 
-Within `signoff run`, the checks run side by side. The spec check, which runs the delay bench and both forms of the hold bench on each cell at both corners, took 115 s, and the faults check, which builds and judges five patched copies, took 88 s. In pytest, the hold, delay and sizing tests take about 100 s, most of it in ngspice runs that each load the models.
+Within `signoff run`, the checks run side by side. The spec check, which runs the delay bench and both forms of the hold bench on each cell at both corners, took 115 s, and the faults check, which builds and judges five patched copies, took 88 s. In pytest, the hold, delay and sizing tests run ngspice, and the sizing tests alone took 71 to 83 s in the runs made for commit 23b6536.
 
 ## Composer
 
@@ -29,4 +29,4 @@ The composer solves a cell only when its inputs differ from the plan committed b
 
 `signoff run` took about 51 s a cell pinned to two cores, so ten cells come to about 9 minutes of its 25. The routing test took about 7 s a cell, so ten cells come to about a minute and a quarter. pytest used 330 s against its 3 minutes, and its simulating tests run on chosen cells, not on every cell. The stages that will decide the budget are not built yet. They are characterisation at two corners, the block flow and the energy benches, which stand in signoff/pending with their work orders.
 
-The sizing study, `python -m benches.sizing`, ran 272 ngspice runs for the four cells in 24 minutes on three cores at commit 67b6c5e. It is not part of `make check`.
+The sizing study, `python -m benches.sizing --workers 2`, ran 272 ngspice runs for the four cells in 164 minutes on two workers with the random pattern sequence of commit 23b6536, 97 minutes of it for th34w2_1, whose energy deck runs 320 cycles. With every pattern once in binary order it took 24 minutes on three cores at commit 67b6c5e. It is not part of `make check`.

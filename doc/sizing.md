@@ -2,7 +2,7 @@
 
 The devices of each cell are sized for the least energy per DATA/NULL cycle among the sizings that meet the delay limit, which bounds the slowest delay from an input to Z at 1.0 ns at ss_100C_1v60 with 5 fF on Z and 100 ps input ramps (doc/delay.md). The slow arcs of th23_1 and th34w2_1 are resets, in which ZN rises through a stack of hvt pfets gated by the inputs, four in series in both cells. The candidates therefore widen the input-gated pfets and the inverter's nfet, which pulls Z down once ZN has risen.
 
-Every composer draws one width across a row, and the channel composer draws no p row wider than 0.585 um (doc/layout.md). th22_1 and th22n_1 meet the limit with every device at 0.42 um and keep that size. The sizing that the study chooses for th23_1 and th34w2_1 widens only the input-gated pfets, which needs a p strip of mixed widths, so neither cell can be drawn at it yet. Both are drawn with every pfet at 0.585 um, the fastest sizing that the composer draws, and they miss the limit by 3% and 6.5%. Each stands in signoff/pending under zunal:spec:delay_CELL until the composer of work order 2b draws its chosen sizing.
+th22_1 and th22n_1 meet the limit with every device at 0.42 um and keep that size. The sizing that the study chooses for th23_1 and th34w2_1 widens only the input-gated pfets, which needs a p strip of mixed widths. The one composer draws such strips (doc/layout.md), but both cells are still drawn by the channel composer, which draws one width across a row and no p row wider than 0.585 um. Both are drawn with every pfet at 0.585 um, the fastest sizing that the channel composer draws, and they miss the limit by 3% and 6.5%. Each stands in signoff/pending under zunal:spec:delay_CELL until work order 2c draws its chosen sizing on the one composer.
 
 | cell | drawn | slowest delay at ss (ns) | energy (fJ) | chosen | its slowest delay at ss (ns) | its energy (fJ) |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The combined model library bins both devices at L 0.15 um only from W 0.42 um, w
 
 ## Results
 
-The figures are from `.venv/bin/python -m benches.sizing --workers 2`, run on commit e61b123 with the sequence deck of benches/sizing.py in the working tree before it was committed. The working tree also held uncommitted changes to the composer, the cell plans and other files that the study does not read. The netlists are those that build/extracted held from the last `make extract` before the run. The 272 ngspice runs took 164 minutes on two workers, 97 minutes of it for th34w2_1. Energies are at tt_025C_1v80, and the hold column is the largest movement of Z at ss_100C_1v60. A verdict of misses means a slowest delay over 1.0 ns at ss_100C_1v60, and every candidate switched after every wavefront of the sequence and held in every cell.
+The figures are from `.venv/bin/python -m benches.sizing --workers 2`, run on commit e61b123 with the sequence deck of benches/sizing.py in the working tree before it was committed. The working tree also held uncommitted changes to the composer, the cell plans and other files that the study does not read. The netlists are those that build/extracted held from the last `make extract` before the run, byte for byte the ones that `.ci/run` extracted at commit 79af2c9. The 272 ngspice runs took 164 minutes on two workers, 97 minutes of it for th34w2_1. Energies are at tt_025C_1v80, and the hold column is the largest movement of Z at ss_100C_1v60. A verdict of misses means a slowest delay over 1.0 ns at ss_100C_1v60, and every candidate switched after every wavefront of the sequence and held in every cell.
 
 th22_1, drawn with every device at 0.42 um by the one composer
 
@@ -144,7 +144,7 @@ The study before this one applied every pattern once in binary order. The table 
 | th34w2_1 | row_p0.585 | drawn | 55.60 | 67b6c5e | 57.33 | 2.25 | +3.1% |
 | th34w2_1 | p0.64_n0.42 | chosen | 56.56 | 67b6c5e | 58.30 | 2.28 | +3.1% |
 
-The random sequence changes no choice, and the chosen and the drawn candidate of every cell are those of the binary-order study. Among the candidates that meet the limit, the chosen one stays below the next sizing by 0.26 fJ in th22_1 and th22n_1, 0.81 fJ in th23_1 and 0.83 fJ in th34w2_1. These are differences on the same sequence, which are far more certain than the standard error of either figure. The order raises th34w2_1 most, by 2.9% to 3.4% across its candidates, and lowers th23_1 by 0.2%. The netlists of these two cells are those of the binary-order run, as their unchanged delays show. Those of th22_1 and th22n_1 have changed since their binary-order runs, as their delays show, so part of their change is not the order.
+The random sequence changes no choice, and the chosen and the drawn candidate of every cell are those of the binary-order study. Among the candidates that meet the limit, the chosen one stays below the next sizing by 0.26 fJ in th22_1 and th22n_1, 0.81 fJ in th23_1 and 0.83 fJ in th34w2_1. These are differences on the same sequence, which are far more certain than the standard error of either figure. The order raises th34w2_1 most, by 2.9% to 3.4% across its candidates, and lowers th23_1 by 0.2%. The netlists of these two cells are those of the binary-order run, as their unchanged delays show. Those of th22_1 and th22n_1 have changed since their binary-order runs, as their delays show, so part of their change is not the order. On the netlists of this study, the binary-order deck of commit c9b4bba gives 18.88 fJ for th22_1 and 19.44 fJ for th22n_1, so the order alone raises them by 0.9% and 0.8%.
 
 On the same drawing, widening every pfet from 0.42 to 0.585 um costs th23_1 4.02 fJ (8.8%) and th34w2_1 4.41 fJ (8.3%) per cycle, 1.66 and 2.24 fJ of it in input charge, and takes 0.34 ns off the slowest fall of each at ss_100C_1v60. In th22_1 and th22n_1, which meet the limit with margin, any widening only adds energy.
 
