@@ -159,7 +159,7 @@ def held(plan, values):
 def parse_measures(text, names):
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$)", line)
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(\s|$)", line)
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     missing = [name for name in names if name not in found]

@@ -285,10 +285,7 @@ def reading(plan, values, vdd):
 def measure(netlist, inputs, corner_data, folder, holds=(), load=LOAD_F, fixture=(), order=None):
     text, plan = deck(netlist, inputs, corner_data, holds, load, fixture, order)
     output = run_ngspice(folder, text)
-    try:
-        values = parse_measures(output, measure_names(plan))
-    except ValueError as error:
-        raise SizingError(f"cannot read a measurement in {folder}: {error}") from None
+    values = parse_measures(output, measure_names(plan))
     return reading(plan, values, corner_data.vdd)
 
 

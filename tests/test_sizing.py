@@ -155,7 +155,7 @@ def test_canned_sequence_measurements_are_read(tmp_path, monkeypatch):
 @pytest.mark.parametrize("replace, drop, message", [
     (None, "qvpwr7", "qvpwr7"), (None, "zdata9", "zdata9"), (None, "qb10", "qb10"),
     ("qvpwr7 = failed", None, "qvpwr7"), ("znull3 = nan", None, "znull3"), ("zdata2 = 1.7e-1x", None, "zdata2"),
-    ("qa4 = 1.2.3e-15", None, "cannot read a measurement"),
+    ("qa4 = 1.2.3e-15", None, "qa4"),
 ])
 def test_missing_or_garbled_sequence_measurement_fails(tmp_path, monkeypatch, replace, drop, message):
     with pytest.raises(BenchError, match=message):
@@ -238,7 +238,8 @@ def test_parse_measures():
     assert sizing.parse_measures(text, ["qvpwr0", "zdata0"]) == {"qvpwr0": -1.234e-14, "zdata0": 1.79}
 
 
-@pytest.mark.parametrize("text", ["", "qvpwr0 = failed\n", "Error: measure  qvpwr0  :no such vector\n"])
+@pytest.mark.parametrize("text", ["", "qvpwr0 = failed\n", "Error: measure  qvpwr0  :no such vector\n",
+                                  "qvpwr0 = 1.2.3e-15\n", "qvpwr0 = 1.7e-1x\n"])
 def test_missing_measurement_fails(text):
     with pytest.raises(BenchError, match="no value for qvpwr0"):
         sizing.parse_measures(text, ["qvpwr0"])
