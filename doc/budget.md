@@ -17,7 +17,7 @@ CI must end within 60 minutes on a machine of two cores. The figures below are t
 | `signoff run` | 25 min | 205.0 |
 | whole `.ci/run` | 60 min | 630 |
 
-The routing test runs the library cells in `make route` alone, from the built LEF views. pytest runs the blocked and unblocked cases of the test and a kit cell, but not the library cells again. pytest is over its budget by about 150 s. The composer's tests solve the small cases of tests/cases/compose from scratch, and the hold, delay and sizing tests run ngspice.
+The routing test runs the library cells in `make route` alone, from the built LEF views. pytest runs the blocked and unblocked cases of the test and a kit cell, but not the library cells again. pytest is over its budget by about 150 s, and by about 250 s at commit 208ee3a, whose sizing tests run the random pattern sequence, where `.ci/run` took 666 s in the same setting. The composer's tests solve the small cases of tests/cases/compose from scratch, and the hold, delay and sizing tests run ngspice.
 
 Within `signoff run`, the checks run side by side. The spec check, which runs the delay bench and both forms of the hold bench on each cell at both corners, took 115 s, and the faults check, which builds and judges five patched copies, took 88 s. In pytest, the hold, delay and sizing tests run ngspice, and the sizing tests alone took 71 to 83 s in the runs made for commit 23b6536.
 
